@@ -1,0 +1,42 @@
+# HOGARD make targets
+
+SHELL := /bin/bash
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/hogard.toml
+JOBS ?= $(shell nproc)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: lock test unit signoff blocks clean
+
+$(VENV)/ready: requirements.txt
+	@echo "setting up the Python environment in $(VENV)"
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# closed transistor loop at tt, its figures and the lock-transient plot
+lock: $(VENV)/ready
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/hogard.sim.loop/spec/loop/tt/loop/wave.txt 1.8 doc/img/lock_transient.png
+
+# measurement tests
+unit: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+# whole sign-off run; OPEN (everything failing is pending) and PASS are accepted
+signoff: $(VENV)/ready
+	@mkdir -p build
+	@echo "running signoff on $(CONFIG) with $(JOBS) jobs"
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)' >/dev/null || \
+		{ echo "verdict is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }
+
+# everything CI runs
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""HOGARD closed-loop bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hogard import measure, ngspice  # noqa: E402
+
+F_REF = 160e6
+RATIO = 20
+PHASE_STEP = 1e-9
+STEP_TIME = 40e-9
+STOP = 2e-6
+CYCLES = 32
+STEP = 1 / (50 * 3.3e9)
+
+# forcing taps as fractions of vdd
+TAPS = {"lo2": 0.13, "lo": 0.25, "mid": 0.47, "hi": 0.69, "hi2": 0.81}
+
+# gain calibration target, K = Icp * Kvco
+LOOP_GAIN = 45e-6 * 1e9
+ICP_UNIT = 15e-6
+
+PLL_PORTS = ("vdd 0 ref_in clk_out coil_p coil_n coil_ct en band0 band1 band2 ilfd0 ilfd1 ilfd2 ilfd3 "
+             "icp0 icp1 icp2 icp3 vctrl_force vsel0 vsel1 vsel2 mon_en dcm_en dcm_tap0 dcm_tap1 "
+             "dcm_tap2 dcm_tap3 dcm_tap4 dcm_tap5 dcm_chop dcm_clk clk_half clk_fb fb_state0 "
+             "fb_state1 clk_mon cp_hold dcm_out")
+
+
+def bits(name, value, width):
+    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def pin_sources(vdd, band, ilfd_code, icp_code):
+    levels = {"en": 1, "vctrl_force": 0, "mon_en": 0, "dcm_en": 0, "dcm_chop": 0, "dcm_clk": 0}
+    levels.update(bits("band", band, 3))
+    levels.update(bits("ilfd", ilfd_code, 4))
+    levels.update(bits("icp", icp_code, 4))
+    levels.update(bits("vsel", 2, 3))
+    levels.update(bits("dcm_tap", 0, 6))
+    return "\n".join(f"vpin_{name} {name} 0 {level * vdd:g}" for name, level in levels.items())
+
+
+def reference_source(vdd, edges):
+    """Pad driver with 100 ps edges, rising at the given times, low in between edges."""
+    if edges is None or len(edges) == 0:
+        return "vref ref_src 0 0"
+    edges = np.asarray(edges)
+    period = 1 / F_REF
+    falls = np.append(edges[:-1] + np.diff(edges) / 2, edges[-1] + period / 2)
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(edges, falls):
+        points += [(rise - 50e-12, 0.0), (rise + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
+    body = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+    return f"vref ref_src 0 pwl({body})"
+
+
+def pll_deck(includes, vdd, presets, stop, ref_edges=None, vctrl_hold=None, vcp_start=None):
+    """Whole synthesizer with its coil, 30 fF ADC pin and logic loads.
+
+    vctrl_hold, a PWL list of (time, volts), opens the loop at the VCO's control node for
+    tuning and phase pre-runs; otherwise the loop is closed and vcp starts at vcp_start.
+    """
+    lines = [
+        "HOGARD synthesizer run",
+        includes,
+        f".include {ROOT / 'spice' / 'hogard_pll.spice'}",
+        f"vsupply vdd 0 {vdd:g}",
+        reference_source(vdd, ref_edges),
+        "rref ref_src ref_in 100",
+        "xcoil coil_p coil_n coil_ct 0 hogard_coil",
+        f"xpll {PLL_PORTS} hogard_pll",
+        "cadc clk_out 0 30f",
+        "* logic inputs",
+        "clogic_half clk_half 0 5f",
+        "clogic_fb clk_fb 0 5f",
+        "clogic_state0 fb_state0 0 3f",
+        "clogic_state1 fb_state1 0 3f",
+        "clogic_mon clk_mon 0 3f",
+        "clogic_hold cp_hold 0 3f",
+        "clogic_dcm dcm_out 0 3f",
+        pin_sources(vdd, presets["band"], presets["ilfd_code"], presets["icp_code"]),
+    ]
+
+    # open the loop with a bench source, or start the filter at the preset
+    if vctrl_hold is not None:
+        points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in vctrl_hold)
+        lines.append(f"vhold xpll.vctrl 0 pwl({points})")
+    else:
+        lines.append(f".ic v(xpll.vcp)={vcp_start:.5f}")
+
+    # kick the tank so start-up does not wait on numerical noise
+    lines += [
+        ".ic v(coil_p)=0.02 v(coil_n)=-0.02",
+        ".options method=trap",
+        f".tran 1p {stop:.6e} 0 {STEP:.6e}",
+        ".control",
+        "set num_threads=1",
+        "save v(xpll.ref) v(clk_fb) v(coil_p) v(coil_n) i(vsupply) v(xpll.vctrl) v(ref_src)",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt v(xpll.ref) v(clk_fb) v(coil_p) v(coil_n) i(vsupply) v(xpll.vctrl) v(ref_src)",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, deck):
+    ngspice.run(deck, folder / name, name)
+    return ngspice.read_table(folder / name / "wave.txt")
+
+
+def tank(wave):
+    return wave["time"], wave["v(coil_p)"] - wave["v(coil_n)"]
+
+
+def staircase(vdd, levels, settle=12e-9, hold=7e-9):
+    """vctrl held at each level in turn; returns the PWL and the measuring windows."""
+    points, windows, time = [], [], 0.0
+    for index, fraction in enumerate(levels):
+        volts = fraction * vdd
+        length = settle if index == 0 else hold
+        points += [(time + 0.2e-9 if index else 0.0, volts), (time + length, volts)]
+        windows.append((time + length - 4.5e-9, time + length))
+        time += length
+    return points, windows, time
+
+
+def tuning(folder, includes, vdd, presets, band):
+    """VCO frequency at V_lo, V_mid and V_hi of one band, with the whole synthesizer as its load."""
+    levels = [TAPS["lo"], TAPS["mid"], TAPS["hi"]]
+    points, windows, stop = staircase(vdd, levels)
+    trial = dict(presets, band=band)
+    wave = simulate(folder, f"tune_band{band}", pll_deck(includes, vdd, trial, stop, vctrl_hold=points))
+    t, v = tank(wave)
+    volts = np.array(levels) * vdd
+    freqs = np.array([measure.frequency(t, v, 0.0, start, end) for start, end in windows])
+    print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {u:.3f} V" for f, u in zip(freqs, volts)),
+          flush=True)
+    return volts, freqs
+
+
+def choose_band(folder, includes, vdd, presets, target):
+    curves = {}
+    band = 4
+    while band not in curves:
+        curves[band] = tuning(folder, includes, vdd, presets, band)
+        mids = {b: curve[1][1] for b, curve in curves.items()}
+        if len(curves) == 1:
+            band = band + 1 if mids[band] < target else band - 1
+            continue
+        # step the search by the measured band spacing, nearest centre wins
+        ordered = sorted(mids)
+        spacing = (mids[ordered[-1]] - mids[ordered[0]]) / (ordered[-1] - ordered[0])
+        if spacing <= 0:
+            raise ngspice.SimulationError("band frequencies do not rise with the band code")
+        nearest = min(mids, key=lambda b: abs(mids[b] - target))
+        band = int(np.clip(nearest + round((target - mids[nearest]) / spacing), 0, 7))
+        if abs(band - nearest) > 1:
+            band = nearest + int(np.sign(band - nearest))
+    best = min(curves, key=lambda b: abs(curves[b][1][1] - target))
+    volts, freqs = curves[best]
+    if not freqs[0] <= target <= freqs[2]:
+        raise ngspice.SimulationError(f"{target / 1e6:.1f} MHz lies outside band {best} "
+                                      f"({freqs[0] / 1e6:.1f} to {freqs[2] / 1e6:.1f} MHz)")
+    return best, volts, freqs
+
+
+def ilfd_deck(includes, vdd, code, stop):
+    """Free-running ILFD with its bias, the tank node held at its 0 V DC level."""
+    pins = {"en": 1, **bits("vsel", 2, 3)}
+    sources = "\n".join(f"vpin_{name} {name} 0 {level * vdd:g}" for name, level in pins.items())
+    codes = "\n".join(f"vcode_{name} {name} 0 {level * vdd:g}"
+                      for name, level in bits("ilfd", code, 4).items())
+    return "\n".join([
+        "HOGARD ILFD free-running",
+        includes,
+        f"vsupply vdd 0 {vdd:g}",
+        sources,
+        codes,
+        "xbias vdd 0 en vsel0 vsel1 vsel2 ib_vco ib_ilfd ib_cp vtap vlo2 vhi2 hogard_bias",
+        "* bias loads standing for the VCO and pump inputs",
+        "xvco_in ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.6 ps=40.6",
+        "xcp_in ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6",
+        "vtank tank 0 0",
+        "xilfd vdd 0 tank ilfd0 ilfd1 ilfd2 ilfd3 ib_ilfd ilfd_out hogard_ilfd",
+        "xdiv4 vdd 0 ilfd_out clk_fb fb_state0 fb_state1 hogard_div4",
+        ".ic v(xilfd.ilfd_out)=0",
+        ".options method=trap",
+        f".tran 1p {stop:.6e} 0 20p",
+        ".control",
+        "set num_threads=1",
+        "save v(ilfd_out)",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt v(ilfd_out)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def choose_ilfd_code(folder, includes, vdd, target):
+    """Code whose free-running frequency, times five, is nearest the target, from two codes."""
+    measured = {}
+    for code in (4, 12):
+        wave = simulate(folder, f"ilfd_code{code}", ilfd_deck(includes, vdd, code, 30e-9))
+        measured[code] = measure.frequency(wave["time"], wave["v(ilfd_out)"], vdd / 2, start=10e-9)
+        print(f"ILFD code {code}: {measured[code] / 1e6:.1f} MHz free-running", flush=True)
+
+    # interpolate on log frequency, since the bias DAC steps are near-geometric
+    slope = (np.log(measured[12]) - np.log(measured[4])) / 8
+    if slope == 0:
+        raise ngspice.SimulationError("the ILFD code does not move its frequency")
+    code = 4 + (np.log(target / 5) - np.log(measured[4])) / slope
+    return int(np.clip(round(code), 0, 15))
+
+
+def target_vctrl(volts, freqs, target):
+    fit = np.polyfit(volts, freqs, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= volts[0] - 0.05) & (roots <= volts[-1] + 0.05)]
+    if roots.size != 1:
+        raise ngspice.SimulationError("no single control voltage gives the target on this band")
+    vctrl = float(roots[0])
+    kvco = float(np.polyval(np.polyder(fit), vctrl))
+    return vctrl, kvco
+
+
+def pump_code(kvco):
+    return int(np.clip(round(LOOP_GAIN / kvco / ICP_UNIT - 16), 0, 15))
+
+
+def phase_run(folder, includes, vdd, presets, vctrl, stop):
+    """Open-loop run at the preset: the feedback edges and the reference path delay."""
+    probes = np.arange(3e-9, stop - 5e-9, 1 / F_REF)
+    wave = simulate(folder, "phase", pll_deck(includes, vdd, presets, stop, ref_edges=probes,
+                                              vctrl_hold=[(0.0, vctrl), (stop, vctrl)]))
+    t = wave["time"]
+    fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
+    ref_pfd = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
+    if fb.size < 4 or ref_pfd.size < 2:
+        raise ngspice.SimulationError("the open-loop run gave too few feedback or reference edges")
+
+    # pair each edge at the PFD with the source edge just before it
+    before = np.searchsorted(probes, ref_pfd) - 1
+    paired = before >= 0
+    delay = float(np.median(ref_pfd[paired] - probes[before[paired]]))
+    t_tank, v_tank = tank(wave)
+    vco = measure.frequency(t_tank, v_tank, 0.0, start=stop - 15e-9)
+    return fb, delay, vco
+
+
+def reference_edges(fb, step_time, stop, earliest):
+    """Reference edges at the PFD: on the open-loop feedback edges, then 1 ns ahead from step_time.
+
+    Until step_time the reference meets every feedback edge, so the pump stays idle and the loop
+    holds its preset; at step_time the reference phase steps by 1 ns and keeps the nominal period.
+    """
+    before = fb[(fb < step_time) & (fb > earliest)]
+    settled = fb[(fb > step_time - 25e-9) & (fb < step_time)]
+    if before.size < 3 or settled.size < 3:
+        raise ngspice.SimulationError("too few feedback edges before the phase step")
+    period = 1 / F_REF
+    after = before[-1] + period - PHASE_STEP + period * np.arange(int((stop - before[-1]) / period))
+    return np.concatenate([before, after])
+
+
+def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time):
+    # the pad edge takes 50 ps to its midpoint, after the source starts at 0
+    edges = reference_edges(fb, step_time, STOP, delay + 60e-12)
+    print(f"reference on the feedback edges until {edges[np.searchsorted(edges, step_time)] * 1e9:.2f} ns, "
+          f"then {PHASE_STEP * 1e9:.1f} ns ahead; reference path delay {delay * 1e12:.0f} ps", flush=True)
+    deck = pll_deck(includes, vdd, presets, STOP, ref_edges=edges - delay, vcp_start=vctrl)
+    return simulate(folder, "loop", deck)
+
+
+def lock_figures(wave, vdd):
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
+    t_tank, v_tank = tank(wave)
+    vco = measure.crossings(t_tank, v_tank, 0.0)
+    spread, mean = measure.lock_error(ref, fb, vco, CYCLES, RATIO)
+    window = ref[-(CYCLES + 1):]
+    power = measure.mean_power(t, -wave["i(vsupply)"], vdd, window[0], window[-1])
+    return spread, mean, power
+
+
+def main():
+    folder = ngspice.bench_folder()
+    includes = ngspice.bench_includes()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    target = RATIO * F_REF
+    start = ngspice.cpu_seconds()
+    print(f"loop bench at {os.environ.get('SIGNOFF_CORNER', '?')}, target {target / 1e6:.0f} MHz", flush=True)
+
+    # presets: ILFD code, band, control voltage and pump code
+    presets = {"band": 4, "ilfd_code": 8, "icp_code": 4}
+    presets["ilfd_code"] = choose_ilfd_code(folder, includes, vdd, target)
+    band, volts, freqs = choose_band(folder, includes, vdd, presets, target)
+    vctrl, kvco = target_vctrl(volts, freqs, target)
+    presets.update(band=band, icp_code=pump_code(kvco))
+    print(f"presets: band {band}, ILFD code {presets['ilfd_code']}, pump code {presets['icp_code']}, "
+          f"vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+
+    # open-loop phase of the feedback, then the closed loop
+    fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9)
+    print(f"open loop at the preset: VCO {vco / 1e6:.2f} MHz", flush=True)
+    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME)
+    spread, mean, power = lock_figures(wave, vdd)
+
+    print(f"band = {band}")
+    print(f"ilfd_code = {presets['ilfd_code']}")
+    print(f"icp_code = {presets['icp_code']}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"lock_error_ps = {spread * 1e12:.2f}")
+    print(f"static_phase_ps = {mean * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() - start:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

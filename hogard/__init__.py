@@ -1,0 +1,1 @@
+"""HOGARD bench support: ngspice runs and waveform measurements."""

@@ -1,0 +1,135 @@
+"""Edge, frequency, duty, lock and power measurements on sampled waveforms"""
+
+import numpy as np
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the waveform holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly")
+    return t, v
+
+
+def _window(t, v, start, stop):
+    keep = np.ones(t.size, dtype=bool)
+    if start is not None:
+        keep &= t >= start
+    if stop is not None:
+        keep &= t <= stop
+    if keep.sum() < 2:
+        raise ValueError("the window holds fewer than two samples")
+    return t[keep], v[keep]
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation between samples."""
+    t, v = _checked(t, v)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    fraction = (level - v0) / (v1 - v0)
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency over the whole periods between the first and last rising crossings."""
+    t, v = _checked(t, v)
+    t, v = _window(t, v, start, stop)
+    edges = crossings(t, v, level, "rise")
+    if edges.size < 2:
+        raise ValueError("fewer than two rising crossings: no whole period to measure")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(t, v, level, start=None, stop=None):
+    """High time over period, averaged over the whole periods between rising crossings."""
+    t, v = _checked(t, v)
+    t, v = _window(t, v, start, stop)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings: no whole period to measure")
+    inside = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if inside.size != rises.size - 1:
+        raise ValueError("rising and falling crossings do not alternate")
+    return float(np.sum(inside - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def edge_offsets(ref_edges, fb_edges):
+    """For each reference edge, the nearest feedback edge less the reference edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.ndim != 1 or fb_edges.ndim != 1:
+        raise ValueError("edge lists must be one-dimensional")
+    if ref_edges.size < 2 or fb_edges.size < 1:
+        raise ValueError("too few edges to compare")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise ValueError("edge lists hold NaN or infinite values")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must rise strictly")
+
+    # pair each reference edge with the closest feedback edge, within half a reference period
+    period = np.median(np.diff(ref_edges))
+    if fb_edges.size == 1:
+        pick = np.zeros(ref_edges.size, dtype=int)
+    else:
+        after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+        before = after - 1
+        pick = np.where(np.abs(fb_edges[after] - ref_edges) < np.abs(fb_edges[before] - ref_edges),
+                        after, before)
+    offsets = fb_edges[pick] - ref_edges
+    if np.any(np.abs(offsets) > period / 2):
+        raise ValueError("a reference edge has no feedback edge within half a period")
+    return offsets
+
+
+def lock_error(ref_edges, fb_edges, vco_edges, cycles=32, ratio=20):
+    """Peak-to-peak and mean feedback-to-reference offset over the last reference cycles.
+
+    The figure stands only where the oscillator made exactly ratio * cycles periods between
+    the first and last reference edges of the window, so a slipped divider can't pass.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise ValueError(f"fewer than {cycles + 1} reference edges")
+    window = ref_edges[-(cycles + 1):]
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    if vco_edges.ndim != 1 or not np.all(np.isfinite(vco_edges)):
+        raise ValueError("oscillator edges must be a finite one-dimensional list")
+    made = int(np.count_nonzero((vco_edges >= window[0]) & (vco_edges < window[-1])))
+    if made != ratio * cycles:
+        raise ValueError(f"the oscillator made {made} cycles in {cycles} reference cycles, "
+                         f"not {ratio * cycles}")
+    offsets = edge_offsets(window, fb_edges)
+    return float(offsets.max() - offsets.min()), float(offsets.mean())
+
+
+def mean_power(t, current, voltage, start=None, stop=None):
+    """Mean of current times voltage over a window, by the trapezoid rule.
+
+    current is the current drawn from the supply (positive into the circuit)."""
+    t, current = _checked(t, current)
+    voltage = np.broadcast_to(np.asarray(voltage, dtype=float), t.shape)
+    if not np.all(np.isfinite(voltage)):
+        raise ValueError("the supply voltage holds NaN or infinite values")
+    keep = np.ones(t.size, dtype=bool)
+    if start is not None:
+        keep &= t >= start
+    if stop is not None:
+        keep &= t <= stop
+    if keep.sum() < 2:
+        raise ValueError("the window holds fewer than two samples")
+    t, power = t[keep], (current * voltage)[keep]
+    return float(np.trapezoid(power, t) / (t[-1] - t[0]))
