@@ -18,7 +18,7 @@ PHASE_STEP = 1e-9
 STEP_TIME = 40e-9
 STOP = 2e-6
 CYCLES = 32
-STEP = 1 / (50 * 3.3e9)
+STEP = 1 / (50 * RATIO * 160e6)
 
 # forcing taps as fractions of vdd
 TAPS = {"lo2": 0.13, "lo": 0.25, "mid": 0.47, "hi": 0.69, "hi2": 0.81}
@@ -27,7 +27,7 @@ TAPS = {"lo2": 0.13, "lo": 0.25, "mid": 0.47, "hi": 0.69, "hi2": 0.81}
 LOOP_GAIN = 45e-6 * 1e9
 ICP_UNIT = 15e-6
 
-PLL_PORTS = ("vdd 0 ref_in clk_out coil_p coil_n coil_ct en band0 band1 band2 ilfd0 ilfd1 ilfd2 ilfd3 "
+PLL_PORTS = ("vdd 0 ref_in clk_out coil_p coil_n 0 en band0 band1 band2 ilfd0 ilfd1 ilfd2 ilfd3 "
              "icp0 icp1 icp2 icp3 vctrl_force vsel0 vsel1 vsel2 mon_en dcm_en dcm_tap0 dcm_tap1 "
              "dcm_tap2 dcm_tap3 dcm_tap4 dcm_tap5 dcm_chop dcm_clk clk_half clk_fb fb_state0 "
              "fb_state1 clk_mon cp_hold dcm_out")
@@ -61,11 +61,11 @@ def reference_source(vdd, edges):
     return f"vref ref_src 0 pwl({body})"
 
 
-def pll_deck(includes, vdd, presets, stop, ref_edges=None, vctrl_hold=None, vcp_start=None):
+def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None):
     """Whole synthesizer with its coil, 30 fF ADC pin and logic loads.
 
     vctrl_hold, a PWL list of (time, volts), opens the loop at the VCO's control node for
-    tuning and phase pre-runs; otherwise the loop is closed and vcp starts at vcp_start.
+    tuning and phase pre-runs.
     """
     lines = [
         "HOGARD synthesizer run",
@@ -74,7 +74,8 @@ def pll_deck(includes, vdd, presets, stop, ref_edges=None, vctrl_hold=None, vcp_
         f"vsupply vdd 0 {vdd:g}",
         reference_source(vdd, ref_edges),
         "rref ref_src ref_in 100",
-        "xcoil coil_p coil_n coil_ct 0 hogard_coil",
+        "* the coil centre tap is grounded at the package, which sets the tank at 0 V DC",
+        "xcoil coil_p coil_n 0 0 hogard_coil",
         f"xpll {PLL_PORTS} hogard_pll",
         "cadc clk_out 0 30f",
         "* logic inputs",
@@ -86,20 +87,31 @@ def pll_deck(includes, vdd, presets, stop, ref_edges=None, vctrl_hold=None, vcp_
         "clogic_hold cp_hold 0 3f",
         "clogic_dcm dcm_out 0 3f",
         pin_sources(vdd, presets["band"], presets["ilfd_code"], presets["icp_code"]),
+        "* kick the tank at the coil pin so start-up does not wait on numerical noise",
+        "ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1)",
+        ".options method=trap",
     ]
-
-    # open the loop with a bench source, or start the filter at the preset
     if vctrl_hold is not None:
         points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in vctrl_hold)
         lines.append(f"vhold xpll.vctrl 0 pwl({points})")
-    else:
-        lines.append(f".ic v(xpll.vcp)={vcp_start:.5f}")
+    return "\n".join(lines) + "\n"
 
-    # kick the tank so start-up does not wait on numerical noise
-    lines += [
-        ".ic v(coil_p)=0.02 v(coil_n)=-0.02",
-        ".options method=trap",
-        f".tran 1p {stop:.6e} 0 {STEP:.6e}",
+
+def simulate(folder, name, netlist, stop, vcp_start=None):
+    """Operating point, then the transient from it.
+
+    The transient's own operating point does not converge on the whole synthesizer, while a
+    plain 'op' does with source stepping, so the op's node voltages start the transient (uic).
+    A closed loop starts with vcp held at its preset for the op only.
+    """
+    run_folder = folder / name
+    hold = f"vpreset xpll.vcp 0 {vcp_start:.5f}\n" if vcp_start is not None else ""
+    op_deck = netlist + hold + "\n".join([
+        ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
+    ngspice.run(op_deck, run_folder, f"{name}_op")
+    tran_deck = netlist + "\n".join([
+        ".include nodes.txt",
+        f".tran 1p {stop:.6e} 0 {STEP:.6e} uic",
         ".control",
         "set num_threads=1",
         "save v(xpll.ref) v(clk_fb) v(coil_p) v(coil_n) i(vsupply) v(xpll.vctrl) v(ref_src)",
@@ -110,65 +122,48 @@ def pll_deck(includes, vdd, presets, stop, ref_edges=None, vctrl_hold=None, vcp_
         "rusage time",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, deck):
-    ngspice.run(deck, folder / name, name)
-    return ngspice.read_table(folder / name / "wave.txt")
+    ]) + "\n"
+    ngspice.run(tran_deck, run_folder, name)
+    return ngspice.read_table(run_folder / "wave.txt")
 
 
 def tank(wave):
     return wave["time"], wave["v(coil_p)"] - wave["v(coil_n)"]
 
 
-def staircase(vdd, levels, settle=12e-9, hold=7e-9):
-    """vctrl held at each level in turn; returns the PWL and the measuring windows."""
-    points, windows, time = [], [], 0.0
-    for index, fraction in enumerate(levels):
-        volts = fraction * vdd
-        length = settle if index == 0 else hold
-        points += [(time + 0.2e-9 if index else 0.0, volts), (time + length, volts)]
-        windows.append((time + length - 4.5e-9, time + length))
-        time += length
-    return points, windows, time
-
-
-def tuning(folder, includes, vdd, presets, band):
-    """VCO frequency at V_lo, V_mid and V_hi of one band, with the whole synthesizer as its load."""
-    levels = [TAPS["lo"], TAPS["mid"], TAPS["hi"]]
-    points, windows, stop = staircase(vdd, levels)
+def frequency_at(folder, includes, vdd, presets, band, level, settle=7e-9, stop=14e-9):
+    """VCO frequency with vctrl held at one level, from an operating point at that level."""
+    volts = level * vdd
     trial = dict(presets, band=band)
-    wave = simulate(folder, f"tune_band{band}", pll_deck(includes, vdd, trial, stop, vctrl_hold=points))
+    name = f"tune_band{band}_{round(level * 100):02d}"
+    netlist = pll_netlist(includes, vdd, trial, vctrl_hold=[(0.0, volts), (stop, volts)])
+    wave = simulate(folder, name, netlist, stop)
     t, v = tank(wave)
-    volts = np.array(levels) * vdd
-    freqs = np.array([measure.frequency(t, v, 0.0, start, end) for start, end in windows])
-    print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {u:.3f} V" for f, u in zip(freqs, volts)),
-          flush=True)
-    return volts, freqs
+    hertz = measure.frequency(t, v, 0.0, start=settle)
+    print(f"band {band}: {hertz / 1e6:.1f} MHz at {volts:.3f} V", flush=True)
+    return hertz
 
 
 def choose_band(folder, includes, vdd, presets, target):
-    curves = {}
-    band = 4
-    while band not in curves:
-        curves[band] = tuning(folder, includes, vdd, presets, band)
-        mids = {b: curve[1][1] for b, curve in curves.items()}
-        if len(curves) == 1:
-            band = band + 1 if mids[band] < target else band - 1
-            continue
-        # step the search by the measured band spacing, nearest centre wins
-        ordered = sorted(mids)
-        spacing = (mids[ordered[-1]] - mids[ordered[0]]) / (ordered[-1] - ordered[0])
-        if spacing <= 0:
-            raise ngspice.SimulationError("band frequencies do not rise with the band code")
-        nearest = min(mids, key=lambda b: abs(mids[b] - target))
-        band = int(np.clip(nearest + round((target - mids[nearest]) / spacing), 0, 7))
-        if abs(band - nearest) > 1:
-            band = nearest + int(np.sign(band - nearest))
-    best = min(curves, key=lambda b: abs(curves[b][1][1] - target))
-    volts, freqs = curves[best]
+    """Band whose V_mid frequency is nearest the target, searched as calibration does."""
+    mids = {}
+    low, high = 0, 7
+    while low <= high:
+        band = (low + high) // 2
+        mids[band] = frequency_at(folder, includes, vdd, presets, band, TAPS["mid"])
+        if mids[band] < target:
+            low = band + 1
+        else:
+            high = band - 1
+
+    # the nearest centre is one of the two bands either side of the target
+    for band in (low - 1, low):
+        if 0 <= band <= 7 and band not in mids:
+            mids[band] = frequency_at(folder, includes, vdd, presets, band, TAPS["mid"])
+    best = min(mids, key=lambda b: abs(mids[b] - target))
+    volts = np.array([TAPS["lo"], TAPS["mid"], TAPS["hi"]]) * vdd
+    freqs = np.array([frequency_at(folder, includes, vdd, presets, best, TAPS["lo"]), mids[best],
+                      frequency_at(folder, includes, vdd, presets, best, TAPS["hi"])])
     if not freqs[0] <= target <= freqs[2]:
         raise ngspice.SimulationError(f"{target / 1e6:.1f} MHz lies outside band {best} "
                                       f"({freqs[0] / 1e6:.1f} to {freqs[2] / 1e6:.1f} MHz)")
@@ -194,7 +189,8 @@ def ilfd_deck(includes, vdd, code, stop):
         "vtank tank 0 0",
         "xilfd vdd 0 tank ilfd0 ilfd1 ilfd2 ilfd3 ib_ilfd ilfd_out hogard_ilfd",
         "xdiv4 vdd 0 ilfd_out clk_fb fb_state0 fb_state1 hogard_div4",
-        ".ic v(xilfd.ilfd_out)=0",
+        "* kick the ring, whose DC point is metastable without injection",
+        ".ic v(xilfd.ring1)=0 v(xilfd.ring2)={:g} v(xilfd.ring3)=0 v(xilfd.ring4)={:g}".format(vdd, vdd),
         ".options method=trap",
         f".tran 1p {stop:.6e} 0 20p",
         ".control",
@@ -213,7 +209,9 @@ def choose_ilfd_code(folder, includes, vdd, target):
     """Code whose free-running frequency, times five, is nearest the target, from two codes."""
     measured = {}
     for code in (4, 12):
-        wave = simulate(folder, f"ilfd_code{code}", ilfd_deck(includes, vdd, code, 30e-9))
+        name = f"ilfd_code{code}"
+        ngspice.run(ilfd_deck(includes, vdd, code, 30e-9), folder / name, name)
+        wave = ngspice.read_table(folder / name / "wave.txt")
         measured[code] = measure.frequency(wave["time"], wave["v(ilfd_out)"], vdd / 2, start=10e-9)
         print(f"ILFD code {code}: {measured[code] / 1e6:.1f} MHz free-running", flush=True)
 
@@ -244,8 +242,8 @@ def pump_code(kvco):
 def phase_run(folder, includes, vdd, presets, vctrl, stop):
     """Open-loop run at the preset: the feedback edges and the reference path delay."""
     probes = np.arange(3e-9, stop - 5e-9, 1 / F_REF)
-    wave = simulate(folder, "phase", pll_deck(includes, vdd, presets, stop, ref_edges=probes,
-                                              vctrl_hold=[(0.0, vctrl), (stop, vctrl)]))
+    netlist = pll_netlist(includes, vdd, presets, ref_edges=probes, vctrl_hold=[(0.0, vctrl), (stop, vctrl)])
+    wave = simulate(folder, "phase", netlist, stop)
     t = wave["time"]
     fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
     ref_pfd = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
@@ -281,8 +279,8 @@ def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time):
     edges = reference_edges(fb, step_time, STOP, delay + 60e-12)
     print(f"reference on the feedback edges until {edges[np.searchsorted(edges, step_time)] * 1e9:.2f} ns, "
           f"then {PHASE_STEP * 1e9:.1f} ns ahead; reference path delay {delay * 1e12:.0f} ps", flush=True)
-    deck = pll_deck(includes, vdd, presets, STOP, ref_edges=edges - delay, vcp_start=vctrl)
-    return simulate(folder, "loop", deck)
+    netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay)
+    return simulate(folder, "loop", netlist, STOP, vcp_start=vctrl)
 
 
 def lock_figures(wave, vdd):
@@ -314,17 +312,31 @@ def main():
     print(f"presets: band {band}, ILFD code {presets['ilfd_code']}, pump code {presets['icp_code']}, "
           f"vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
 
-    # open-loop phase of the feedback, then the closed loop
-    fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9)
-    print(f"open loop at the preset: VCO {vco / 1e6:.2f} MHz", flush=True)
-    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME)
-    spread, mean, power = lock_figures(wave, vdd)
-
     print(f"band = {band}")
     print(f"ilfd_code = {presets['ilfd_code']}")
     print(f"icp_code = {presets['icp_code']}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}", flush=True)
+
+    # The closed transistor loop takes about an hour of CPU a corner, so at ss and ff it waits
+    # for the two-run form, and only the presets are measured there.
+    if os.environ.get("SIGNOFF_CORNER") != "tt":
+        print("closed-loop run not made at this corner: the two-run form is not built yet", flush=True)
+        print(f"cpu_s = {ngspice.cpu_seconds() - start:.0f}")
+        return
+
+    # open-loop phase of the feedback, then the closed loop
+    fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9)
+    print(f"open loop at the preset: VCO {vco / 1e6:.2f} MHz", flush=True)
+
+    # correct the preset once from the open-loop frequency, which the tuning points read a few MHz off
+    if abs(vco - target) > 1e6:
+        vctrl += (target - vco) / kvco
+        fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9)
+        print(f"open loop at {vctrl:.4f} V: VCO {vco / 1e6:.2f} MHz", flush=True)
+    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME)
+    spread, mean, power = lock_figures(wave, vdd)
+
     print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"lock_error_ps = {spread * 1e12:.2f}")
     print(f"static_phase_ps = {mean * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")

@@ -9,11 +9,15 @@ PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re
 
 
 def analysis_seconds(text):
+    """Sum of the deck's 'rusage time' lines.
+
+    ngspice restarts its analysis clock at each reset, so a deck prints 'rusage time' once before
+    every reset and once at its end, and the lines add up to the whole run.
+    """
     found = PATTERN.findall(text)
     if not found:
         raise ValueError("the log has no 'Total analysis time' line: end the deck with 'rusage time'")
-    # the analysis time is cumulative, so the last line covers the whole run
-    return float(found[-1])
+    return sum(float(value) for value in found)
 
 
 def main():

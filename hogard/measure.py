@@ -67,6 +67,61 @@ def duty_cycle(t, v, level, start=None, stop=None):
     return float(np.sum(inside - rises[:-1]) / (rises[-1] - rises[0]))
 
 
+def period_mean(t, v, level, start=None, stop=None):
+    """Mean of v over the whole periods between the first and last rising crossings."""
+    t, v = _checked(t, v)
+    t, v = _window(t, v, start, stop)
+    rises = crossings(t, v, level, "rise")
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings: no whole period to measure")
+    first, last = rises[0], rises[-1]
+    inside = (t > first) & (t < last)
+    grid = np.concatenate(([first], t[inside], [last]))
+    values = np.concatenate(([level], v[inside], [level]))
+    return float(np.trapezoid(values, grid) / (last - first))
+
+
+def transition_times(t, v, low, high, start=None, stop=None):
+    """Mean rise and fall times between the low and high levels, over the edges in the window."""
+    t, v = _checked(t, v)
+    t, v = _window(t, v, start, stop)
+    rise_low, rise_high = crossings(t, v, low, "rise"), crossings(t, v, high, "rise")
+    fall_high, fall_low = crossings(t, v, high, "fall"), crossings(t, v, low, "fall")
+    rises = _paired(rise_low, rise_high)
+    falls = _paired(fall_high, fall_low)
+    if rises.size == 0 or falls.size == 0:
+        raise ValueError("no complete rising and falling edges in the window")
+    return float(rises.mean()), float(falls.mean())
+
+
+def _paired(first, second):
+    # pair each crossing of the first level with the next crossing of the second
+    if first.size == 0 or second.size == 0:
+        return np.array([])
+    index = np.searchsorted(second, first)
+    keep = index < second.size
+    durations = second[index[keep]] - first[keep]
+    if keep.any() and np.any(np.diff(index[keep]) == 0):
+        raise ValueError("edges do not alternate between the two levels")
+    return durations
+
+
+def tone(t, v, freq, start=None, stop=None):
+    """Complex peak amplitude of the component of v at freq, over whole periods in the window."""
+    t, v = _checked(t, v)
+    if not freq > 0:
+        raise ValueError("the frequency must be positive")
+    t, v = _window(t, v, start, stop)
+    periods = np.floor((t[-1] - t[0]) * freq)
+    if periods < 1:
+        raise ValueError("the window holds less than one period")
+    end = t[0] + periods / freq
+    grid = np.concatenate([t[t < end], [end]])
+    values = np.interp(grid, t, v)
+    basis = np.exp(-2j * np.pi * freq * grid)
+    return complex(2 * np.trapezoid(values * basis, grid) / (end - t[0]))
+
+
 def edge_offsets(ref_edges, fb_edges):
     """For each reference edge, the nearest feedback edge less the reference edge."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -114,6 +169,74 @@ def lock_error(ref_edges, fb_edges, vco_edges, cycles=32, ratio=20):
                          f"not {ratio * cycles}")
     offsets = edge_offsets(window, fb_edges)
     return float(offsets.max() - offsets.min()), float(offsets.mean())
+
+
+def chirp_cycles(t, f_start, rate, hold):
+    """Input cycles elapsed at t for a drive that holds f_start until hold, then ramps at rate (Hz/s)."""
+    t = np.asarray(t, dtype=float)
+    ramp = np.clip(t - hold, 0, None)
+    return f_start * t + 0.5 * rate * ramp ** 2
+
+
+def chirp_frequency(t, f_start, rate, hold):
+    """Instantaneous frequency of the same drive."""
+    return f_start + rate * np.clip(np.asarray(t, dtype=float) - hold, 0, None)
+
+
+def slip_time(out_edges, in_cycles, ratio, after=0.0, threshold=0.1):
+    """First output edge after `after` whose phase against input/ratio has moved by more than
+    threshold cycles of the output since the first edge after `after`; None while it holds.
+
+    in_cycles holds the input cycles elapsed at each output edge. A divider locked to its input
+    keeps that phase within a few hundredths of a cycle, and one slipped input cycle moves it by
+    1/ratio, so a threshold of half that catches the first slip.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    in_cycles = np.asarray(in_cycles, dtype=float)
+    if out_edges.ndim != 1 or out_edges.shape != in_cycles.shape:
+        raise ValueError("edges and input cycles must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(in_cycles))):
+        raise ValueError("edges or cycles hold NaN or infinite values")
+    keep = out_edges > after
+    if keep.sum() < 3:
+        raise ValueError("fewer than three output edges to follow")
+    edges, cycles = out_edges[keep], in_cycles[keep]
+    phase = cycles / ratio - np.arange(edges.size)
+    moved = np.nonzero(np.abs(phase - phase[0]) > threshold)[0]
+    return float(edges[moved[0]]) if moved.size else None
+
+
+def divided_until(out_edges, in_cycles, ratio):
+    """Last output edge up to which every output period held exactly ratio input cycles."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    in_cycles = np.asarray(in_cycles, dtype=float)
+    if out_edges.ndim != 1 or out_edges.shape != in_cycles.shape or out_edges.size < 2:
+        raise ValueError("need matching lists of at least two output edges and input cycles")
+    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(in_cycles))):
+        raise ValueError("edges or cycles hold NaN or infinite values")
+    wrong = np.nonzero(np.abs(np.diff(in_cycles) - ratio) > 0.5)[0]
+    if wrong.size == 0:
+        return float(out_edges[-1])
+    if wrong[0] == 0:
+        raise ValueError("the first output period is already wrong")
+    return float(out_edges[wrong[0]])
+
+
+def spur_dbc(kvco, ripple, f_ref):
+    """Reference sideband of a VCO whose control carries ripple (V peak) at f_ref, in dBc.
+
+    Narrow-band FM: each sideband is beta/2 of the carrier, beta = Kvco * ripple / f_ref.
+    """
+    if not (kvco > 0 and ripple > 0 and f_ref > 0):
+        raise ValueError("gain, ripple and reference frequency must be positive")
+    return float(20 * np.log10(kvco * ripple / (2 * f_ref)))
+
+
+def zero_by_line(x1, y1, x2, y2):
+    """Where the straight line through two points crosses y = 0."""
+    if y1 == y2:
+        raise ValueError("the two points have the same value: no crossing")
+    return x1 - y1 * (x2 - x1) / (y2 - y1)
 
 
 def mean_power(t, current, voltage, start=None, stop=None):

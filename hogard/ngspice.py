@@ -49,6 +49,22 @@ def run(deck_text, folder, name, timeout=None):
     return text
 
 
+def measured(log):
+    """Values that ngspice printed as 'name = number' lines (print, meas)."""
+    values = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=":
+            try:
+                value = float(fields[2])
+            except ValueError:
+                continue
+            # a failed measure prints nan: leave it out, so its use fails as missing
+            if np.isfinite(value):
+                values[fields[0]] = value
+    return values
+
+
 def read_table(path):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:

@@ -169,9 +169,9 @@ def test_a_flat_waveform_has_no_frequency():
 
 # files
 
-def test_cpu_seconds_read_from_the_last_rusage_line():
+def test_cpu_seconds_add_up_over_resets():
     log = "Total analysis time (seconds) = 1.5\n...\nTotal analysis time (seconds) = 12.25\n"
-    assert analysis_seconds(log) == 12.25
+    assert analysis_seconds(log) == 13.75
 
 
 def test_a_log_without_rusage_fails():
@@ -206,3 +206,148 @@ def test_read_table_drops_repeated_times(tmp_path):
     table = read_table(path)
     assert list(table["time"]) == [0, 1e-9, 2e-9]
     assert list(table["v(a)"]) == [1, 3, 4]
+
+
+@pytest.mark.parametrize("duty", [0.40, 0.60])
+def test_period_mean_of_a_trapezoid_clock(duty):
+    from hogard.measure import period_mean
+    t, v = square(312.5e-12, duty, 30)
+    assert period_mean(t, v, 0.9) == pytest.approx(1.8 * duty, abs=0.005)
+
+
+def test_period_mean_of_a_flat_line_fails():
+    from hogard.measure import period_mean
+    t = np.linspace(0, 1e-9, 50)
+    with pytest.raises(ValueError):
+        period_mean(t, np.full(50, 0.9), 0.9)
+
+
+def test_measured_values_from_a_log():
+    from hogard.ngspice import measured
+    log = "ripple_d45 = 1.25e-03 from= 5.5e-09 to= 5.8e-09\nNo. of Data Rows : 10\nx = nan\n"
+    assert measured(log) == {"ripple_d45": 1.25e-3}
+
+
+# chirped drives
+
+def test_chirp_cycles_hold_then_ramp():
+    from hogard.measure import chirp_cycles, chirp_frequency
+    assert chirp_cycles(10e-9, 3e9, 1e15, 20e-9) == pytest.approx(30.0)
+    assert chirp_cycles(30e-9, 3e9, 1e15, 20e-9) == pytest.approx(90.0 + 0.05)
+    assert chirp_frequency(30e-9, 3e9, 1e15, 20e-9) == pytest.approx(3.01e9)
+    assert chirp_frequency(30e-9, 3e9, -1e15, 20e-9) == pytest.approx(2.99e9)
+
+
+def divider_edges(f_start, rate, hold, ratio, stop, slip_at=None):
+    # output edges every `ratio` input cycles; after slip_at the divider drops one input cycle
+    from hogard.measure import chirp_cycles
+    t = np.linspace(0, stop, 400001)
+    cycles = chirp_cycles(t, f_start, rate, hold)
+    targets = np.arange(1, int(cycles[-1] / ratio)) * ratio + 0.3
+    edges = np.interp(targets, cycles, t)
+    if slip_at is not None:
+        late = edges > slip_at
+        edges[late] = np.interp(targets[late] + 1, cycles, t)
+        edges = edges[edges < t[-1] - 1e-12]
+    return edges, np.interp(edges, t, cycles)
+
+
+def test_a_locked_divider_never_slips():
+    from hogard.measure import slip_time
+    edges, cycles = divider_edges(3.2e9, 1e15, 10e-9, 5, 100e-9)
+    assert slip_time(edges, cycles, 5) is None
+
+
+@pytest.mark.parametrize("slip", [40e-9, 70e-9])
+def test_the_first_slip_is_found(slip):
+    from hogard.measure import slip_time
+    edges, cycles = divider_edges(3.2e9, 1e15, 10e-9, 5, 100e-9, slip_at=slip)
+    found = slip_time(edges, cycles, 5)
+    # the slipped edge comes one input cycle late, at most one output period after the slip
+    assert slip < found < slip + 6 / 3.2e9
+
+
+def test_slip_time_refuses_garbled_input():
+    from hogard.measure import slip_time
+    with pytest.raises(ValueError):
+        slip_time([1e-9, 2e-9], [1.0], 5)
+    with pytest.raises(ValueError):
+        slip_time([1e-9, np.nan, 3e-9, 4e-9], [5, 10, 15, 20], 5)
+
+
+def test_divided_until_finds_the_last_good_period():
+    from hogard.measure import divided_until
+    cycles = np.array([32, 64, 96, 128, 159, 191], dtype=float)
+    edges = np.arange(6) * 1e-8
+    assert divided_until(edges, cycles, 32) == pytest.approx(3e-8)
+    assert divided_until(edges[:4], cycles[:4], 32) == pytest.approx(3e-8)
+
+
+def test_divided_until_refuses_a_wrong_first_period():
+    from hogard.measure import divided_until
+    with pytest.raises(ValueError):
+        divided_until([0, 1e-8, 2e-8], [32, 60, 92], 32)
+
+
+# edges and tones
+
+def test_transition_times_of_unequal_edges():
+    from hogard.measure import transition_times
+    t = np.arange(0, 20e-9, 0.5e-12)
+    phase = np.mod(t, 1e-9)
+    # 40 ps linear rise from 0, 80 ps linear fall from 0.5 ns
+    v = 1.8 * (np.clip(phase / 40e-12, 0, 1) - np.clip((phase - 0.5e-9) / 80e-12, 0, 1))
+    rise, fall = transition_times(t, v, 0.18, 1.62)
+    assert rise == pytest.approx(32e-12, rel=0.02)
+    assert fall == pytest.approx(64e-12, rel=0.02)
+
+
+def test_transition_times_need_edges():
+    from hogard.measure import transition_times
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        transition_times(t, np.full(100, 1.8), 0.18, 1.62)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, -2.0])
+def test_tone_finds_amplitude_and_phase(phase):
+    from hogard.measure import tone
+    t = np.sort(np.random.default_rng(7).uniform(0, 100e-9, 100000))
+    v = 0.7 + 3e-3 * np.cos(2 * np.pi * 160e6 * t + phase) + 0.2 * np.cos(2 * np.pi * 3.2e9 * t)
+    found = tone(t, v, 160e6)
+    assert abs(found) == pytest.approx(3e-3, rel=0.01)
+    assert np.angle(found) == pytest.approx(phase, abs=0.02)
+
+
+def test_tone_rejects_a_short_window():
+    from hogard.measure import tone
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        tone(t, np.sin(t), 160e6)
+
+
+# spur and interpolation
+
+def test_spur_of_a_known_ripple():
+    from hogard.measure import spur_dbc
+    # 150 MHz/V and 1 mV at 160 MHz: beta 9.375e-4, sideband -66.58 dBc
+    assert spur_dbc(150e6, 1e-3, 160e6) == pytest.approx(-66.58, abs=0.02)
+    assert spur_dbc(150e6, 2e-3, 160e6) - spur_dbc(150e6, 1e-3, 160e6) == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_refuses_a_negative_gain():
+    from hogard.measure import spur_dbc
+    with pytest.raises(ValueError):
+        spur_dbc(-150e6, 10e-6, 160e6)
+
+
+@pytest.mark.parametrize("points", [(-20e-12, -3e-15, 20e-12, 5e-15), (20e-12, 5e-15, -20e-12, -3e-15)])
+def test_zero_by_line_in_either_order(points):
+    from hogard.measure import zero_by_line
+    assert zero_by_line(*points) == pytest.approx(-5e-12, abs=1e-18)
+
+
+def test_zero_by_line_refuses_a_flat_line():
+    from hogard.measure import zero_by_line
+    with pytest.raises(ValueError):
+        zero_by_line(0, 1, 1, 1)

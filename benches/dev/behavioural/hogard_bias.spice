@@ -6,11 +6,7 @@ btap tap vss v = v(vdd)*((v(code) < 0.5)*0.13 + (abs(v(code)-1) < 0.5)*0.25 + (a
 rtap tap vtap {rtap}
 blo2 vlo2 vss v = 0.13*v(vdd)
 bhi2 vhi2 vss v = 0.81*v(vdd)
-* Park each current on a resistor so the node is defined with a behavioural load.
 ivco ib_vco vss 100u
-rvco ib_vco vdd 1k
 iilfd ib_ilfd vss 20u
-rilfd ib_ilfd vdd 1k
 icp vdd ib_cp 60u
-rcp ib_cp vss 1k
 .ends hogard_bias

@@ -3,4 +3,6 @@
 aadc [inj] [inj_d] beh_adc_tank
 adiv inj_d out_d beh_div5
 adac [out_d] [ilfd_out] beh_dac
+* load the DAC reference as the ILFD input would
+rdac ib_ilfd vdd 20k
 .ends hogard_ilfd

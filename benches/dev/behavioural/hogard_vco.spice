@@ -14,4 +14,6 @@ bn drive_n vss v = -0.5*v(x,vss)
 rp drive_p coil_p 100
 rn drive_n coil_n 100
 rct coil_ct vss 1
+* load the tail bias as the VCO input would
+rtail ib_vco vdd 10k
 .ends hogard_vco

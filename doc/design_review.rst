@@ -1,0 +1,119 @@
+HOGARD design review
+====================
+
+The plan was reviewed before design work by reviewers who had no part in it and were given
+only the requirements and the plan. Each finding below has a concrete failing case. The fix
+is in the design, and the last column names the run that covers the line today, or the part
+that will cover it once built. No limit of the specification was eased by any fix.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Phase margin fell to 44 to 47 degrees at ss (1.71 V, 125 C, resistors and capacitors
+       high, 156 MHz) with the first filter. The second pole moved in, res_high_po rose 21 %
+       with its temperature coefficient, the gain calibration resolved only 20 % and the
+       ILFD's tracking pole was left out of the loop gain.
+     - blocker
+     - The pump's unit current is a fraction of vdd across a res_high_po resistor matched to
+       R2, so Icp times R2 holds. Filter with C1 0.6 pF, R2 9.5 kOhm, C2 38 pF and R3 2 kOhm.
+       K is calibrated within 18 %, and the model carries the ILFD pole.
+     - Now: the bias testbench prints icp_r2_ratio at tt, ss and ff (a project row holds it
+       within 3 % of its design value). Later: the model rows bandwidth and phase_margin, and
+       model_agreement, once the model is built.
+   * - DR2
+     - With a fixed varactor, band spans left 80 to 150 MHz at ss and ff (the span grows as f
+       cubed) and the overlap fell to 0.25 at ss.
+     - blocker
+     - The band code switches varactor segments as well as capacitors, spans are held to 105
+       to 120 MHz at tt, and centres sit at most 0.58 of the narrower span apart.
+     - The vco bench rows cover_low, cover_high, band_span and band_overlap at tt, ss and ff.
+   * - DR3
+     - The ILFD code taken as the middle of the locking window can sit 0.9 step off centre,
+       and the short ratio test passes pulled codes.
+     - blocker
+     - The coarse sweep finds the window, the two or three middle codes get the exact-ratio
+       test at V_lo' and V_hi', and the code that holds both is kept.
+     - Now: the ilfd testbench prints the lock range and the code step. Later: the vco rows
+       ilfd_margin_low and ilfd_margin_high at the calibrated code, and the logic cases.
+   * - DR4
+     - The always-on pMOS source of an nMOS steering pump leaks its mismatch to the sink all
+       period, 192 ps of static offset at 3 %.
+     - major
+     - A replica servo holds the idle match within 0.5 % over the window at every corner.
+     - The pump testbench prints static_offset_ps at V_lo, V_mid and V_hi at every corner (a
+       project row holds 32 ps), and the loop bench prints static_phase_ps.
+   * - DR5
+     - On loss of reference the watchdog held the pump after 16 feedback cycles, by which time
+       vctrl had dropped 0.3 V and the ILFD could unlock.
+     - major
+     - The PFD holds the pump itself on the third feedback edge without a reference edge.
+     - The pump testbench stops the reference mid-run and prints hold_step_mv at every corner
+       (a project row holds 100 mV). Later: the logic's loss-of-reference case.
+   * - DR6
+     - The logic that reports a lost reference is clocked by that reference, so lock, irq and
+       APB accesses hang while it is missing.
+     - major
+     - ref_lost is kept in the clk_fb domain until acknowledged, lock and irq are gated by it
+       without a clock, and APB runs on pclk.
+     - Later: the logic's loss-of-reference cases (not built yet, listed as pending).
+   * - DR7
+     - A majority vote over chopped decisions cancels no comparator offset in a noiseless run,
+       and the planned testbench fed ideal edges.
+     - major
+     - Two binary searches, one in each chopper state, averaged. The dcm testbench drives the
+       monitor with real edges and compares with the duty measured at the same node.
+     - The dcm row dcm_error with 8 mismatch samples at tt, ss and ff.
+   * - DR8
+     - The CPU budget did not add up, and the long benches re-measured every block.
+     - major
+     - Every bench measures only what its rows need and prints its CPU time.
+     - Every bench prints cpu_s. The measured figures are in the table below.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Acquisition released at an arbitrary phase can drive vctrl to the rail. The VCO then
+       passes the top of the ILFD's lock range, the ILFD falls back towards its free-running
+       frequency, the feedback stays slow and the PFD keeps pumping up, so the loop latches.
+     - major
+     - Two comparators in the pump stop the up current above V_hi' and the down current
+       below V_lo' while the loop is closed, so vctrl never leaves the range that calibration
+       tested.
+     - Now: the pump testbench drives the pump into each clamp. Later: pump clipping and ILFD
+       slip in the model, and a cold start over a full cycle of initial phases.
+   * - R2
+     - The frequency self-test accepted 160 plus or minus 2 counts of clk_mon over 256
+       reference cycles, which passes a VCO-to-reference ratio of 20.2 (32 MHz off).
+     - major
+     - The self-test counts over 16384 reference cycles and accepts 10240 plus or minus 1,
+       which fits the 16-bit FREQ register and rejects 20.02.
+     - Later: a logic case with a ratio of 20.02 (the logic is not built yet).
+   * - R3
+     - The register table gave consecutive addresses 0x0 to 0x5 to 16-bit registers on a
+       byte-addressed APB port, so a host on a 32-bit bus could not reach STATUS, CAL, FREQ
+       or GAIN.
+     - major
+     - paddr is a byte address and the registers sit at 0x00, 0x04, 0x08, 0x0C, 0x10 and
+       0x14.
+     - Later: the logic bench reads every register at its byte address (the logic is not
+       built yet).
