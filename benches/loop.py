@@ -20,6 +20,14 @@ STOP = 2e-6
 CYCLES = 32
 STEP = 1 / (50 * RATIO * 160e6)
 
+# two-run form: settling run on the phase model, then reference cycles on transistors
+SETTLE_STEP = 20e-12
+SETTLE_STEP_TIME = 20e-9
+CHECK_CYCLES = 10
+CHECK_LEAD = 100e-12
+# VCO control node, measured by the vco bench at 640 to 820 fF over the bands (tt)
+CONTROL_FF = 730.0
+
 # forcing taps as fractions of vdd
 TAPS = {"lo2": 0.13, "lo": 0.25, "mid": 0.47, "hi": 0.69, "hi2": 0.81}
 
@@ -61,22 +69,27 @@ def reference_source(vdd, edges):
     return f"vref ref_src 0 pwl({body})"
 
 
-def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None):
+def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None, model=None):
     """Whole synthesizer with its coil, 30 fF ADC pin and logic loads.
 
     vctrl_hold, a PWL list of (time, volts), opens the loop at the VCO's control node for
-    tuning and phase pre-runs.
+    tuning and phase pre-runs. With a fitted tuning law in model, the oscillator and dividers
+    are the behavioural phase model of the settling run, and the tank is left out.
     """
+    if model is None:
+        top = [f".include {ROOT / 'spice' / 'hogard_pll.spice'}",
+               "* the coil centre tap is grounded at the package, which sets the tank at 0 V DC",
+               "xcoil coil_p coil_n 0 0 hogard_coil",
+               f"xpll {PLL_PORTS} hogard_pll"]
+    else:
+        top = [settling_top(model), f"xpll {PLL_PORTS} hogard_settle"]
     lines = [
         "HOGARD synthesizer run",
         includes,
-        f".include {ROOT / 'spice' / 'hogard_pll.spice'}",
         f"vsupply vdd 0 {vdd:g}",
         reference_source(vdd, ref_edges),
         "rref ref_src ref_in 100",
-        "* the coil centre tap is grounded at the package, which sets the tank at 0 V DC",
-        "xcoil coil_p coil_n 0 0 hogard_coil",
-        f"xpll {PLL_PORTS} hogard_pll",
+        *top,
         "cadc clk_out 0 30f",
         "* logic inputs",
         "clogic_half clk_half 0 5f",
@@ -87,17 +100,18 @@ def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None):
         "clogic_hold cp_hold 0 3f",
         "clogic_dcm dcm_out 0 3f",
         pin_sources(vdd, presets["band"], presets["ilfd_code"], presets["icp_code"]),
-        "* kick the tank at the coil pin so start-up does not wait on numerical noise",
-        "ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1)",
         ".options method=trap",
     ]
+    if model is None:
+        lines += ["* kick the tank at the coil pin so start-up does not wait on numerical noise",
+                  "ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1)"]
     if vctrl_hold is not None:
         points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in vctrl_hold)
         lines.append(f"vhold xpll.vctrl 0 pwl({points})")
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, netlist, stop, vcp_start=None):
+def simulate(folder, name, netlist, stop, vcp_start=None, step=STEP, tank=True):
     """Operating point, then the transient from it.
 
     The transient's own operating point does not converge on the whole synthesizer, while a
@@ -109,16 +123,19 @@ def simulate(folder, name, netlist, stop, vcp_start=None):
     op_deck = netlist + hold + "\n".join([
         ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
     ngspice.run(op_deck, run_folder, f"{name}_op")
+    vectors = "v(xpll.ref) v(clk_fb) i(vsupply) v(xpll.vctrl) v(ref_src)"
+    if tank:
+        vectors += " v(coil_p) v(coil_n)"
     tran_deck = netlist + "\n".join([
         ".include nodes.txt",
-        f".tran 1p {stop:.6e} 0 {STEP:.6e} uic",
+        f".tran 1p {stop:.6e} 0 {step:.6e} uic",
         ".control",
         "set num_threads=1",
-        "save v(xpll.ref) v(clk_fb) v(coil_p) v(coil_n) i(vsupply) v(xpll.vctrl) v(ref_src)",
+        f"save {vectors}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata wave.txt v(xpll.ref) v(clk_fb) v(coil_p) v(coil_n) i(vsupply) v(xpll.vctrl) v(ref_src)",
+        f"wrdata wave.txt {vectors}",
         "rusage time",
         ".endc",
         ".end",
@@ -239,11 +256,63 @@ def pump_code(kvco):
     return int(np.clip(round(LOOP_GAIN / kvco / ICP_UNIT - 16), 0, 15))
 
 
-def phase_run(folder, includes, vdd, presets, vctrl, stop):
+def settling_top(model):
+    """Top level of the settling run: bias, reference divider, PFD, pump and filter on transistors,
+    with the oscillator and dividers as one phase model of the tuning law fitted at this corner."""
+    c0, c1, c2 = model["fit"]
+    return f"""\
+.subckt hogard_settle vdd vss ref_in clk_out coil_p coil_n coil_ct en
++ band0 band1 band2 ilfd0 ilfd1 ilfd2 ilfd3 icp0 icp1 icp2 icp3
++ vctrl_force vsel0 vsel1 vsel2
++ mon_en dcm_en dcm_tap0 dcm_tap1 dcm_tap2 dcm_tap3 dcm_tap4 dcm_tap5 dcm_chop dcm_clk
++ clk_half clk_fb fb_state0 fb_state1 clk_mon cp_hold dcm_out
+xbias vdd vss en vsel0 vsel1 vsel2 ib_vco ib_ilfd ib_cp vtap vlo2 vhi2 hogard_bias
+xrefdiv vdd vss ref_in ref clk_half hogard_refdiv
+xpfd vdd vss ref clk_fb up upb dn dnb cp_hold hogard_pfd
+xcp vdd vss en up upb dn dnb icp0 icp1 icp2 icp3 vctrl_force vtap vlo2 vhi2 ib_cp vcp hogard_cp
+xfilter vcp vctrl vss hogard_filter
+
+* bias loads that the oscillator and the ILFD would draw
+xvco_in ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xilfd_in ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* feedback phase model: quadrature oscillator at f_vco / {RATIO}, amplitude held at 1
+.param c0={c0:.6e} c1={c1:.6e} c2={c2:.6e}
+bx vss x i = 1e-12*(-2*pi*(c0 + c1*v(vctrl,vss) + c2*v(vctrl,vss)**2)/{RATIO}*v(y,vss)
++ + 1e9*(1 - v(x,vss)**2 - v(y,vss)**2)*v(x,vss))
+by vss y i = 1e-12*(2*pi*(c0 + c1*v(vctrl,vss) + c2*v(vctrl,vss)**2)/{RATIO}*v(x,vss)
++ + 1e9*(1 - v(x,vss)**2 - v(y,vss)**2)*v(y,vss))
+cx x vss 1p
+cy y vss 1p
+ikick vss y pulse(0 10m 0 10p 10p 80p 1)
+bfb fb_src vss v = v(vdd,vss)*0.5*(1 + tanh(30*v(x,vss)))
+rfb fb_src clk_fb 100
+cvctrl vctrl vss {model["control_ff"]:.1f}f
+
+* wire estimates, as in the synthesizer
+cwire_vcp vcp vss 5f
+cwire_vctrl vctrl vss 5f
+cwire_ref ref vss 8f
+cwire_clk_fb clk_fb vss 12f
+
+* unused outputs
+rstate0 fb_state0 vss 1meg
+rstate1 fb_state1 vss 1meg
+rclk_out clk_out vss 1meg
+rcoil_p coil_p vss 1meg
+rcoil_n coil_n vss 1meg
+rclk_mon clk_mon vss 1meg
+rdcm_out dcm_out vss 1meg
+.ends hogard_settle"""
+
+
+def phase_run(folder, includes, vdd, presets, vctrl, stop, model=None, name="phase"):
     """Open-loop run at the preset: the feedback edges and the reference path delay."""
     probes = np.arange(3e-9, stop - 5e-9, 1 / F_REF)
-    netlist = pll_netlist(includes, vdd, presets, ref_edges=probes, vctrl_hold=[(0.0, vctrl), (stop, vctrl)])
-    wave = simulate(folder, "phase", netlist, stop)
+    netlist = pll_netlist(includes, vdd, presets, ref_edges=probes,
+                          vctrl_hold=[(0.0, vctrl), (stop, vctrl)], model=model)
+    step = STEP if model is None else SETTLE_STEP
+    wave = simulate(folder, name, netlist, stop, step=step, tank=model is None)
     t = wave["time"]
     fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
     ref_pfd = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
@@ -254,36 +323,43 @@ def phase_run(folder, includes, vdd, presets, vctrl, stop):
     before = np.searchsorted(probes, ref_pfd) - 1
     paired = before >= 0
     delay = float(np.median(ref_pfd[paired] - probes[before[paired]]))
-    t_tank, v_tank = tank(wave)
-    vco = measure.frequency(t_tank, v_tank, 0.0, start=stop - 15e-9)
+    if model is None:
+        t_tank, v_tank = tank(wave)
+        vco = measure.frequency(t_tank, v_tank, 0.0, start=stop - 15e-9)
+    else:
+        vco = RATIO * measure.frequency(t, wave["v(clk_fb)"], vdd / 2, start=stop - 15e-9)
     return fb, delay, vco
 
 
-def reference_edges(fb, step_time, stop, earliest):
-    """Reference edges at the PFD: on the open-loop feedback edges, then 1 ns ahead from step_time.
+def reference_edges(fb, step_time, stop, earliest, lead=PHASE_STEP):
+    """Reference edges at the PFD: on the open-loop feedback edges, then lead ahead from step_time.
 
     Until step_time the reference meets every feedback edge, so the pump stays idle and the loop
-    holds its preset; at step_time the reference phase steps by 1 ns and keeps the nominal period.
+    holds its preset. At step_time the reference phase steps ahead and keeps the nominal period.
     """
     before = fb[(fb < step_time) & (fb > earliest)]
     settled = fb[(fb > step_time - 25e-9) & (fb < step_time)]
     if before.size < 3 or settled.size < 3:
         raise ngspice.SimulationError("too few feedback edges before the phase step")
     period = 1 / F_REF
-    after = before[-1] + period - PHASE_STEP + period * np.arange(int((stop - before[-1]) / period))
+    after = before[-1] + period - lead + period * np.arange(int((stop - before[-1]) / period))
     return np.concatenate([before, after])
 
 
-def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time):
+def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time, stop, lead,
+                model=None, name="loop"):
     # the pad edge takes 50 ps to its midpoint, after the source starts at 0
-    edges = reference_edges(fb, step_time, STOP, delay + 60e-12)
-    print(f"reference on the feedback edges until {edges[np.searchsorted(edges, step_time)] * 1e9:.2f} ns, "
-          f"then {PHASE_STEP * 1e9:.1f} ns ahead; reference path delay {delay * 1e12:.0f} ps", flush=True)
-    netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay)
-    return simulate(folder, "loop", netlist, STOP, vcp_start=vctrl)
+    edges = reference_edges(fb, step_time, stop, delay + 60e-12, lead)
+    print(f"{name}: reference on the feedback edges until "
+          f"{edges[np.searchsorted(edges, step_time)] * 1e9:.2f} ns, then {lead * 1e12:.0f} ps ahead "
+          f"to {stop * 1e9:.0f} ns; reference path delay {delay * 1e12:.0f} ps", flush=True)
+    netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay, model=model)
+    step = STEP if model is None else SETTLE_STEP
+    return simulate(folder, name, netlist, stop, vcp_start=vctrl, step=step, tank=model is None)
 
 
 def lock_figures(wave, vdd):
+    """Lock error and static phase over the last reference cycles, and the supply power there."""
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
     fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
@@ -295,15 +371,37 @@ def lock_figures(wave, vdd):
     return spread, mean, power
 
 
-def main():
-    folder = ngspice.bench_folder()
-    includes = ngspice.bench_includes()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    target = RATIO * F_REF
-    start = ngspice.cpu_seconds()
-    print(f"loop bench at {os.environ.get('SIGNOFF_CORNER', '?')}, target {target / 1e6:.0f} MHz", flush=True)
+def settled_figures(wave, vdd):
+    """Lock error and static phase of the settling run, whose phase model makes the feedback
+    edges itself, so the count of oscillator cycles is shown by the transistor run instead."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
+    if ref.size < CYCLES + 1:
+        raise ngspice.SimulationError("the settling run gave too few reference edges")
+    offsets = measure.edge_offsets(ref[-(CYCLES + 1):], fb)
+    return float(offsets.max() - offsets.min()), float(offsets.mean())
 
-    # presets: ILFD code, band, control voltage and pump code
+
+def correction_figures(wave, vdd, step_time):
+    """Count and correction of the transistor run after its reference phase lead."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
+    ref = ref[ref > step_time]
+    if ref.size < CHECK_CYCLES + 1:
+        raise ngspice.SimulationError("the transistor run gave too few reference edges after the lead")
+    window = ref[:CHECK_CYCLES + 1]
+    fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
+    offsets = measure.edge_offsets(window, fb)
+    t_tank, v_tank = tank(wave)
+    vco = measure.crossings(t_tank, v_tank, 0.0)
+    made = int(np.count_nonzero((vco >= window[0]) & (vco < window[-1])))
+    vctrl = np.interp(window[[0, -1]], t, wave["v(xpll.vctrl)"])
+    power = measure.mean_power(t, -wave["i(vsupply)"], vdd, window[0], window[-1])
+    return made, offsets[0], offsets[-1], float(vctrl[1] - vctrl[0]), power
+
+
+def presets_at_corner(folder, includes, vdd, target):
     presets = {"band": 4, "ilfd_code": 8, "icp_code": 4}
     presets["ilfd_code"] = choose_ilfd_code(folder, includes, vdd, target)
     band, volts, freqs = choose_band(folder, includes, vdd, presets, target)
@@ -311,35 +409,89 @@ def main():
     presets.update(band=band, icp_code=pump_code(kvco))
     print(f"presets: band {band}, ILFD code {presets['ilfd_code']}, pump code {presets['icp_code']}, "
           f"vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
-
     print(f"band = {band}")
     print(f"ilfd_code = {presets['ilfd_code']}")
     print(f"icp_code = {presets['icp_code']}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}", flush=True)
+    return presets, vctrl, kvco, np.polyfit(volts, freqs, 2)[::-1]
 
-    # The closed transistor loop takes about an hour of CPU a corner, so at ss and ff it waits
-    # for the two-run form, and only the presets are measured there.
-    if os.environ.get("SIGNOFF_CORNER") != "tt":
-        print("closed-loop run not made at this corner: the two-run form is not built yet", flush=True)
-        print(f"cpu_s = {ngspice.cpu_seconds() - start:.0f}")
-        return
 
-    # open-loop phase of the feedback, then the closed loop
-    fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9)
-    print(f"open loop at the preset: VCO {vco / 1e6:.2f} MHz", flush=True)
+def open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target, model=None, name="phase"):
+    """Feedback edges at the preset, with the preset corrected once if the VCO reads off target."""
+    fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9, model, name)
+    print(f"{name}: open loop at {vctrl:.4f} V, VCO {vco / 1e6:.2f} MHz", flush=True)
 
-    # correct the preset once from the open-loop frequency, which the tuning points read a few MHz off
+    # the tuning points read the VCO a few MHz off, so correct the preset once
     if abs(vco - target) > 1e6:
         vctrl += (target - vco) / kvco
-        fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9)
-        print(f"open loop at {vctrl:.4f} V: VCO {vco / 1e6:.2f} MHz", flush=True)
-    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME)
-    spread, mean, power = lock_figures(wave, vdd)
+        fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9, model,
+                                   name + "_corrected")
+        print(f"{name}: open loop at {vctrl:.4f} V, VCO {vco / 1e6:.2f} MHz", flush=True)
+    return vctrl, fb, delay
 
+
+def whole_run(folder, includes, vdd, presets, vctrl, kvco, target):
+    """The whole transistor loop from the presets, with the phase step, for the full run."""
+    vctrl, fb, delay = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
+    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME, STOP, PHASE_STEP)
+    spread, mean, power = lock_figures(wave, vdd)
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"lock_error_ps = {spread * 1e12:.2f}")
     print(f"static_phase_ps = {mean * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
+
+
+def two_runs(folder, includes, vdd, presets, vctrl, kvco, target, fit):
+    """Settling run on the fitted phase model, then reference cycles on transistors in lock."""
+    model = {"fit": fit, "control_ff": CONTROL_FF}
+    settle_vctrl, fb, delay = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target,
+                                               model, "settle_phase")
+    wave = closed_loop(folder, includes, vdd, presets, settle_vctrl, fb, delay, SETTLE_STEP_TIME, STOP,
+                       PHASE_STEP, model, "settle")
+    spread, mean = settled_figures(wave, vdd)
+    print(f"settling run: lock error {spread * 1e12:.2f} ps, static phase {mean * 1e12:.2f} ps", flush=True)
+
+    # transistors from lock, with a small lead to show the sign of the correction
+    vctrl, fb, delay = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
+    stop = STEP_TIME + (CHECK_CYCLES + 1.5) / F_REF
+    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME, stop, CHECK_LEAD,
+                       name="transistor")
+    made, first, last, moved, power = correction_figures(wave, vdd, STEP_TIME)
+    print(f"transistor run: {made} VCO cycles in {CHECK_CYCLES} reference cycles, fb - ref "
+          f"{first * 1e12:.1f} ps then {last * 1e12:.1f} ps, vctrl moved {moved * 1e3:.2f} mV", flush=True)
+    if made != RATIO * CHECK_CYCLES:
+        raise ngspice.SimulationError(f"the transistor run made {made} VCO cycles, "
+                                      f"not {RATIO * CHECK_CYCLES}")
+    if not (moved > 0 and abs(last) < abs(first)):
+        raise ngspice.SimulationError("the transistor run did not correct a reference lead by "
+                                      "speeding up the VCO")
+
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"check_offset_start_ps = {first * 1e12:.2f}")
+    print(f"check_offset_end_ps = {last * 1e12:.2f}")
+    print(f"check_vctrl_mv = {moved * 1e3:.2f}")
+    print(f"lock_error_ps = {spread * 1e12:.2f}")
+    print(f"static_phase_ps = {mean * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+
+
+def main():
+    folder = ngspice.bench_folder()
+    includes = ngspice.bench_includes()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    form = os.environ.get("HOGARD_LOOP", "two-run")
+    if form not in ("two-run", "whole"):
+        raise ngspice.SimulationError(f"HOGARD_LOOP is {form}, not two-run or whole")
+    target = RATIO * F_REF
+    start = ngspice.cpu_seconds()
+    print(f"loop bench at {corner}, {form} form, target {target / 1e6:.0f} MHz", flush=True)
+
+    presets, vctrl, kvco, fit = presets_at_corner(folder, includes, vdd, target)
+    if form == "whole":
+        whole_run(folder, includes, vdd, presets, vctrl, kvco, target)
+    else:
+        two_runs(folder, includes, vdd, presets, vctrl, kvco, target, fit)
     print(f"cpu_s = {ngspice.cpu_seconds() - start:.0f}")
 
 
