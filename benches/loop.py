@@ -28,6 +28,8 @@ CHECK_LEAD = 100e-12
 # VCO control node, measured by the vco bench at 640 to 820 fF over the bands (tt)
 CONTROL_FF = 730.0
 
+LAST_OPERATING_POINT = {}
+
 # forcing taps as fractions of vdd
 TAPS = {"lo2": 0.13, "lo": 0.25, "mid": 0.47, "hi": 0.69, "hi2": 0.81}
 
@@ -120,9 +122,18 @@ def simulate(folder, name, netlist, stop, vcp_start=None, step=STEP, tank=True):
     """
     run_folder = folder / name
     hold = f"vpreset xpll.vcp 0 {vcp_start:.5f}\n" if vcp_start is not None else ""
-    op_deck = netlist + hold + "\n".join([
+
+    # start Newton from the last operating point of the same top level, which saves most of a minute
+    top = "settle" if tank is False else "pll"
+    guess = ""
+    if top in LAST_OPERATING_POINT:
+        lines = LAST_OPERATING_POINT[top].read_text().splitlines()
+        guess = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in lines
+                          if line.startswith(".ic ")) + "\n"
+    op_deck = netlist + hold + guess + "\n".join([
         ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
     ngspice.run(op_deck, run_folder, f"{name}_op")
+    LAST_OPERATING_POINT[top] = run_folder / "nodes.txt"
     vectors = "v(xpll.ref) v(clk_fb) i(vsupply) v(xpll.vctrl) v(ref_src)"
     if tank:
         vectors += " v(coil_p) v(coil_n)"
