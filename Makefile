@@ -16,9 +16,9 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# closed transistor loop at tt, its figures and the lock-transient plot
+# whole closed transistor loop at tt, its figures and the lock-transient plot
 lock: $(VENV)/ready
-	signoff sim $(CONFIG) loop --corner tt
+	HOGARD_LOOP=whole signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/hogard.sim.loop/spec/loop/tt/loop/wave.txt 1.8 doc/img/lock_transient.png
 
 # measurement tests

@@ -390,8 +390,7 @@ def settled_figures(wave, vdd):
     fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
     if ref.size < CYCLES + 1:
         raise ngspice.SimulationError("the settling run gave too few reference edges")
-    offsets = measure.edge_offsets(ref[-(CYCLES + 1):], fb)
-    return float(offsets.max() - offsets.min()), float(offsets.mean())
+    return measure.offset_spread(ref, fb, CYCLES)
 
 
 def correction_figures(wave, vdd, step_time):
@@ -406,7 +405,7 @@ def correction_figures(wave, vdd, step_time):
     offsets = measure.edge_offsets(window, fb)
     t_tank, v_tank = tank(wave)
     vco = measure.crossings(t_tank, v_tank, 0.0)
-    made = int(np.count_nonzero((vco >= window[0]) & (vco < window[-1])))
+    made = measure.cycles_between(vco, window[0], window[-1])
     vctrl = np.interp(window[[0, -1]], t, wave["v(xpll.vctrl)"])
     power = measure.mean_power(t, -wave["i(vsupply)"], vdd, window[0], window[-1])
     return made, offsets[0], offsets[-1], float(vctrl[1] - vctrl[0]), power

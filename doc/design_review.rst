@@ -99,8 +99,11 @@ Findings of the second review
      - Two comparators in the pump stop the up current above V_hi' and the down current
        below V_lo' while the loop is closed, so vctrl never leaves the range that calibration
        tested.
-     - Now: the pump testbench drives the pump into each clamp. Later: pump clipping and ILFD
-       slip in the model, and a cold start over a full cycle of initial phases.
+     - Now: the clamp testbench holds up on at the largest pump current, then runs the
+       feedback 25 % fast, and the project rows clamp_high and clamp_low hold the excursion
+       past V_hi' and V_lo' to 100 mV. At tt vctrl peaks 105 mV above V_hi' (0.24 V below the
+       rail), so clamp_high is pending. Later: pump clipping and ILFD slip in the model, and a
+       cold start over a full cycle of initial phases.
    * - R2
      - The frequency self-test accepted 160 plus or minus 2 counts of clk_mon over 256
        reference cycles, which passes a VCO-to-reference ratio of 20.2 (32 MHz off).

@@ -150,6 +150,27 @@ def edge_offsets(ref_edges, fb_edges):
     return offsets
 
 
+def cycles_between(edges, start, stop):
+    """Edges in [start, stop), which counts an oscillator's cycles between two instants."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite one-dimensional list")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must rise strictly")
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise ValueError("the window must start before it stops")
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def offset_spread(ref_edges, fb_edges, cycles=32):
+    """Peak-to-peak and mean feedback-to-reference offset over the last cycles + 1 reference edges."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.size < cycles + 1:
+        raise ValueError(f"fewer than {cycles + 1} reference edges")
+    offsets = edge_offsets(ref_edges[-(cycles + 1):], fb_edges)
+    return float(offsets.max() - offsets.min()), float(offsets.mean())
+
+
 def lock_error(ref_edges, fb_edges, vco_edges, cycles=32, ratio=20):
     """Peak-to-peak and mean feedback-to-reference offset over the last reference cycles.
 
@@ -157,18 +178,14 @@ def lock_error(ref_edges, fb_edges, vco_edges, cycles=32, ratio=20):
     the first and last reference edges of the window, so a slipped divider can't pass.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < cycles + 1:
+    if ref_edges.ndim != 1 or ref_edges.size < cycles + 1:
         raise ValueError(f"fewer than {cycles + 1} reference edges")
     window = ref_edges[-(cycles + 1):]
-    vco_edges = np.asarray(vco_edges, dtype=float)
-    if vco_edges.ndim != 1 or not np.all(np.isfinite(vco_edges)):
-        raise ValueError("oscillator edges must be a finite one-dimensional list")
-    made = int(np.count_nonzero((vco_edges >= window[0]) & (vco_edges < window[-1])))
+    made = cycles_between(vco_edges, window[0], window[-1])
     if made != ratio * cycles:
         raise ValueError(f"the oscillator made {made} cycles in {cycles} reference cycles, "
                          f"not {ratio * cycles}")
-    offsets = edge_offsets(window, fb_edges)
-    return float(offsets.max() - offsets.min()), float(offsets.mean())
+    return offset_spread(window, fb_edges, cycles)
 
 
 def chirp_cycles(t, f_start, rate, hold):

@@ -186,44 +186,45 @@ Xchop4 minus_in dcm_chop filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * It keeps the comparator's kickback off the filter, and it sits after the chopper, so its offset cancels.
 * The pair runs in weak inversion at low current. Its channel charge changes when a far tap
 * swings the pair, and that charge lands on the slow filter node, so it must stay near 1 fC.
+* The loads are 1.1 times the tail resistor, so the outputs sit near 0.5 V and the pair keeps 0.16 V
+* or more across it at the 40 % tap. Larger loads put the pair in triode at the low taps.
 Xamp_on amp_supply enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, 0.1 V drop
 Xamp_tail amp_supply amp_source vss sky130_fd_pr__res_high_po w=0.35 l=199.7 $ 200k, about 3.5 uA to keep the channel charge near 1 fC
 Xpair_plus amp_minus plus_in amp_source amp_source sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and own well for headroom at 0.3 vdd, 0.5 um for matching
 Xpair_minus amp_plus minus_in amp_source amp_source sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the plus side
-Xamp_load_plus amp_plus vss vss sky130_fd_pr__res_high_po w=0.35 l=350.3 $ 350k, 0.65 V output, gain about 10
-Xamp_load_minus amp_minus vss vss sky130_fd_pr__res_high_po w=0.35 l=350.3 $ 350k
+Xamp_load_plus amp_plus vss vss sky130_fd_pr__res_high_po w=0.35 l=219.8 $ 220k, gain about 5 from 40 to 60 %
+Xamp_load_minus amp_minus vss vss sky130_fd_pr__res_high_po w=0.35 l=219.8 $ same as the plus side
 
 * Gated comparator clock
-Xclock_nand_p1 evaluate_n dcm_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xclock_nand_p2 evaluate_n dcm_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xclock_nand_n1 evaluate_n dcm_clk clock_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
-Xclock_nand_n2 clock_mid dcm_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
-Xclock_inv_p evaluate evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and four resets
-Xclock_inv_n evaluate evaluate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and four resets
+Xclock_nand_p1 reset dcm_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and four resets
+Xclock_nand_p2 reset dcm_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the clock side
+Xclock_nand_n1 reset dcm_clk clock_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the pMOS
+Xclock_nand_n2 clock_mid dcm_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the pMOS
 
 * StrongARM comparator
-Xtail tail evaluate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the regeneration speed
-Xinput_plus drain_plus amp_plus tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset divided by the preamplifier gain and chopped
-Xinput_minus drain_minus amp_minus tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the plus input
-Xlatch_n1 decide_plus decide_minus drain_plus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-Xlatch_n2 decide_minus decide_plus drain_minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-Xlatch_p1 decide_plus decide_minus vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-Xlatch_p2 decide_minus decide_plus vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-Xreset1 decide_plus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets within half a clock
-Xreset2 decide_minus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xreset3 drain_plus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the memory of the last decision
-Xreset4 drain_minus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* It has a pMOS input because the preamplifier outputs sit near 0.5 V, too low for an nMOS pair to regenerate in time.
+Xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the regeneration speed
+Xinput_plus drain_plus amp_plus tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset divided by the preamplifier gain and chopped
+Xinput_minus drain_minus amp_minus tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the plus input
+Xlatch_p1 decide_plus decide_minus drain_plus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+Xlatch_p2 decide_minus decide_plus drain_minus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+Xlatch_n1 decide_plus decide_minus vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+Xlatch_n2 decide_minus decide_plus vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+Xreset1 decide_plus reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets within half a clock
+Xreset2 decide_minus reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xreset3 drain_plus reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the memory of the last decision
+Xreset4 drain_minus reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Hold latch
-* A low decide_plus means plus_in was the higher input, which sets held.
-Xhold_p1 held decide_plus vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, symmetric load on the comparator
-Xhold_p2 held held_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xhold_n1 held decide_plus hold_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xhold_n2 hold_mid1 held_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xhold_p3 held_n decide_minus vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xhold_p4 held_n held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xhold_n3 held_n decide_minus hold_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xhold_n4 hold_mid2 held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* A high decide_minus means plus_in was the higher input, which sets held.
+Xhold_p1 hold_mid1 decide_plus vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, symmetric load on the comparator
+Xhold_p2 held held_n hold_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhold_n1 held decide_plus vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhold_n2 held held_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhold_p3 hold_mid2 decide_minus vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhold_p4 held_n held hold_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhold_n3 held_n decide_minus vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhold_n4 held_n held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Output sense
 * With dcm_chop = 1 the filter drives the minus side, so the output takes held_n.

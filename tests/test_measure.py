@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from hogard.cpu import analysis_seconds
-from hogard.measure import crossings, duty_cycle, edge_offsets, frequency, lock_error, mean_power
+from hogard.measure import (crossings, cycles_between, duty_cycle, edge_offsets, frequency, lock_error,
+                            mean_power, offset_spread)
 from hogard.ngspice import SimulationError, read_table
 
 
@@ -129,6 +130,45 @@ def test_lock_error_refuses_too_few_reference_edges():
     ref, fb, vco = locked_edges(np.zeros(20))
     with pytest.raises(ValueError):
         lock_error(ref, fb, vco)
+
+
+def test_cycles_between_counts_the_half_open_window():
+    edges = np.arange(100) * 1e-9
+    assert cycles_between(edges, 10e-9, 30e-9) == 20
+    assert cycles_between(edges, 10.5e-9, 30.5e-9) == 20
+    assert cycles_between(edges, 0.0, 100e-9) == 100
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    ([1e-9, np.nan, 3e-9], 0.0, 1e-8),
+    ([3e-9, 2e-9, 1e-9], 0.0, 1e-8),
+    ([1e-9, 2e-9], 2e-9, 1e-9),
+    ([[1e-9, 2e-9]], 0.0, 1e-8),
+])
+def test_cycles_between_refuses_garbled_input(edges, start, stop):
+    with pytest.raises(ValueError):
+        cycles_between(edges, start, stop)
+
+
+@pytest.mark.parametrize("offsets", [np.linspace(-4e-12, 2e-12, 33), np.linspace(2e-12, -4e-12, 33)])
+def test_offset_spread_in_either_order(offsets):
+    ref, fb, _ = locked_edges(np.concatenate([np.full(5, 500e-12), offsets]))
+    spread, mean = offset_spread(ref, fb)
+    assert spread == pytest.approx(6e-12, abs=1e-16)
+    assert mean == pytest.approx(-1e-12, abs=1e-16)
+
+
+def test_offset_spread_keeps_the_sign_of_a_late_feedback():
+    ref, fb, _ = locked_edges(np.full(33, 40e-12))
+    assert offset_spread(ref, fb)[1] == pytest.approx(40e-12, abs=1e-16)
+    ref, fb, _ = locked_edges(np.full(33, -40e-12))
+    assert offset_spread(ref, fb)[1] == pytest.approx(-40e-12, abs=1e-16)
+
+
+def test_offset_spread_refuses_too_few_edges():
+    ref, fb, _ = locked_edges(np.zeros(32))
+    with pytest.raises(ValueError):
+        offset_spread(ref, fb)
 
 
 # power
