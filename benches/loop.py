@@ -28,7 +28,6 @@ CHECK_LEAD = 100e-12
 # VCO control node, measured by the vco bench at 640 to 820 fF over the bands (tt)
 CONTROL_FF = 730.0
 
-LAST_OPERATING_POINT = {}
 
 # forcing taps as fractions of vdd
 TAPS = {"lo2": 0.13, "lo": 0.25, "mid": 0.47, "hi": 0.69, "hi2": 0.81}
@@ -123,17 +122,14 @@ def simulate(folder, name, netlist, stop, vcp_start=None, step=STEP, tank=True):
     run_folder = folder / name
     hold = f"vpreset xpll.vcp 0 {vcp_start:.5f}\n" if vcp_start is not None else ""
 
-    # start Newton from the last operating point of the same top level, which saves most of a minute
-    top = "settle" if tank is False else "pll"
-    guess = ""
-    if top in LAST_OPERATING_POINT:
-        lines = LAST_OPERATING_POINT[top].read_text().splitlines()
-        guess = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in lines
-                          if line.startswith(".ic ")) + "\n"
-    op_deck = netlist + hold + guess + "\n".join([
+    # Hold the tank at its 0 V DC level for the operating point only. The cross-coupled pair's DC
+    # gain otherwise defeats source stepping at some bands and levels, and the transient fallback
+    # took over 20 minutes.
+    clamp = "vop_p coil_p 0 0\nvop_n coil_n 0 0\n" if tank else ""
+    op_deck = netlist + hold + clamp + "\n".join([
         ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
     ngspice.run(op_deck, run_folder, f"{name}_op")
-    LAST_OPERATING_POINT[top] = run_folder / "nodes.txt"
+
     vectors = "v(xpll.ref) v(clk_fb) i(vsupply) v(xpll.vctrl) v(ref_src)"
     if tank:
         vectors += " v(coil_p) v(coil_n)"
