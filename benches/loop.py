@@ -112,7 +112,7 @@ def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None, model=N
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, netlist, stop, vcp_start=None, step=STEP, tank=True):
+def simulate(folder, name, netlist, stop, vdd, vcp_start=None, step=STEP, tank=True):
     """Operating point, then the transient from it.
 
     The transient's own operating point does not converge on the whole synthesizer, while a
@@ -122,10 +122,13 @@ def simulate(folder, name, netlist, stop, vcp_start=None, step=STEP, tank=True):
     run_folder = folder / name
     hold = f"vpreset xpll.vcp 0 {vcp_start:.5f}\n" if vcp_start is not None else ""
 
-    # Hold the tank at its 0 V DC level for the operating point only. The cross-coupled pair's DC
-    # gain otherwise defeats source stepping at some bands and levels, and the transient fallback
-    # took over 20 minutes.
-    clamp = "vop_p coil_p 0 0\nvop_n coil_n 0 0\n" if tank else ""
+    # Hold the tank at its 0 V DC level and guess the idle duty monitor's latch for the operating
+    # point only. The cross-coupled pair's DC gain and the latch's balanced state otherwise defeat
+    # source stepping, and the transient fallback took over 20 minutes.
+    clamp = ""
+    if tank:
+        clamp = ("vop_p coil_p 0 0\nvop_n coil_n 0 0\n"
+                 f".nodeset v(xpll.xdcm.held)=0 v(xpll.xdcm.held_n)={vdd:g}\n")
     op_deck = netlist + hold + clamp + "\n".join([
         ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
     ngspice.run(op_deck, run_folder, f"{name}_op")
@@ -161,7 +164,7 @@ def frequency_at(folder, includes, vdd, presets, band, level, settle=7e-9, stop=
     trial = dict(presets, band=band)
     name = f"tune_band{band}_{round(level * 100):02d}"
     netlist = pll_netlist(includes, vdd, trial, vctrl_hold=[(0.0, volts), (stop, volts)])
-    wave = simulate(folder, name, netlist, stop)
+    wave = simulate(folder, name, netlist, stop, vdd)
     t, v = tank(wave)
     hertz = measure.frequency(t, v, 0.0, start=settle)
     print(f"band {band}: {hertz / 1e6:.1f} MHz at {volts:.3f} V", flush=True)
@@ -319,7 +322,7 @@ def phase_run(folder, includes, vdd, presets, vctrl, stop, model=None, name="pha
     netlist = pll_netlist(includes, vdd, presets, ref_edges=probes,
                           vctrl_hold=[(0.0, vctrl), (stop, vctrl)], model=model)
     step = STEP if model is None else SETTLE_STEP
-    wave = simulate(folder, name, netlist, stop, step=step, tank=model is None)
+    wave = simulate(folder, name, netlist, stop, vdd, step=step, tank=model is None)
     t = wave["time"]
     fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
     ref_pfd = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
@@ -362,7 +365,7 @@ def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time, sto
           f"to {stop * 1e9:.0f} ns; reference path delay {delay * 1e12:.0f} ps", flush=True)
     netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay, model=model)
     step = STEP if model is None else SETTLE_STEP
-    return simulate(folder, name, netlist, stop, vcp_start=vctrl, step=step, tank=model is None)
+    return simulate(folder, name, netlist, stop, vdd, vcp_start=vctrl, step=step, tank=model is None)
 
 
 def lock_figures(wave, vdd):

@@ -60,6 +60,7 @@ print reset_pulse_ps power_uw hold_in_lock_v
 * widen up with fb 1 ns late
 echo running ref leading by 1 ns
 alterparam skew=1n
+rusage time
 reset
 tran 1p 60n 0 5p
 meas tran tur when v(up)=$&half rise=1 td=44n > /dev/null
@@ -73,6 +74,7 @@ print up_ps_ref_leads dn_ps_ref_leads
 * widen dn with fb 1 ns early
 echo running ref lagging by 1 ns
 alterparam skew=-1n
+rusage time
 reset
 tran 1p 60n 0 5p
 meas tran tur when v(up)=$&half rise=1 td=44n > /dev/null
@@ -88,19 +90,21 @@ echo running missing reference
 alterparam skew=0
 alterparam tstop=37.5n
 alterparam trestart=87.5n
+rusage time
 reset
 tran 1p 110n 0 5p
 meas tran thold when v(hold)=$&half rise=1 td=38n > /dev/null
 meas tran tfree when v(hold)=$&half fall=1 td=38n > /dev/null
 let hold_fb_edges = floor((thold - 5.25*period)/period)
-let hold_delay_ps = (thold - 8.25*period)*1e12
+* the fb edge that meets the last reference edge counts as the first of three
+let hold_delay_ps = (thold - 7.25*period)*1e12
 let hold_release_ps = (tfree - 14.25*period)*1e12
 let t1 = thold + 0.3n
 meas tran dn_in_hold max v(dn) from=$&t1 to=87n > /dev/null
 meas tran up_in_hold max v(up) from=$&t1 to=87n > /dev/null
 let pump_in_hold_v = (dn_in_hold + up_in_hold + abs(dn_in_hold - up_in_hold))/2
 print hold_fb_edges hold_delay_ps hold_release_ps pump_in_hold_v
-rusage totaltime
+rusage time
 .endc
 
 .end

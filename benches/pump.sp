@@ -85,7 +85,7 @@ foreach point 36 58
   alterparam kvfrac = 0.$point
   reset
   tran 1p 13n 0 6.25p
-  wrdata pump_kvco$point.txt v(vdiff) v(vkv)
+  wrdata pump_kvco{$point}.txt v(vdiff) v(vkv)
   rusage time
   destroy all
 end
@@ -99,7 +99,7 @@ foreach level 25 47 69
     alterparam skew = $skew
     reset
     tran 1p $&tsim 0 25p
-    wrdata pump_l$level.s$skew.txt v(ref) v(fb) i(vam) v(vctrl) i(vpfd) i(vcpp)
+    wrdata pump_l{$level}.s{$skew}.txt v(ref) v(fb) i(vam) v(vctrl) i(vpfd) i(vcpp)
     rusage time
     destroy all
   end

@@ -42,7 +42,7 @@ def level_run(folder, level, skew, vdd):
     first, last = np.interp([START, END], t, vctrl)
     ripple = vctrl - (first + (last - first) * (t - START) / (END - START))
     component = measure.tone(t, ripple, F_REF, START, END)
-    powers = [-np.mean(wave[name][inside]) * vdd for name in ("i(vpfd)", "i(vcpp)")]
+    powers = [measure.mean_power(t, -wave[name], vdd, START, END) for name in ("i(vpfd)", "i(vcpp)")]
     return offset, charge, component, powers
 
 

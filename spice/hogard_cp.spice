@@ -37,22 +37,22 @@ Xdok_n dnok dnkill vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * steering drives
 * Each gate opens its switch fast and closes it later, so at every transition both switches of a
 * pair are briefly open. An overlap would short vcp to dump and lose part of every net pulse.
-Xug_p1 ug1 upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nor, up and allowed, lvt rise closes the dump switch soon after its partner opens
-Xug_p2 upg upkill ug1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nor, up and allowed, lvt rise closes the dump switch soon after its partner opens
-Xug_n1 upg upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nor, fast fall opens the dump switch
-Xug_n2 upg upkill vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nor, fast fall opens the dump switch
-Xugb_p1 upgb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand, moderate rise closes the output switch soon after its partner opens
-Xugb_p2 upgb upok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand, moderate rise closes the output switch soon after its partner opens
-Xugb_n1 upgb up ugb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand, fast fall opens the output switch
-Xugb_n2 ugb1 upok vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand, fast fall opens the output switch
-Xdg_p1 dg1 dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nor, dn and allowed, lvt rise closes the output switch soon after its partner opens
-Xdg_p2 dng dnkill dg1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nor, dn and allowed, lvt rise closes the output switch soon after its partner opens
-Xdg_n1 dng dnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nor, fast fall opens the output switch
-Xdg_n2 dng dnkill vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nor, fast fall opens the output switch
-Xdgb_p1 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand, moderate rise closes the dump switch soon after its partner opens
-Xdgb_p2 dngb dnok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand, moderate rise closes the dump switch soon after its partner opens
-Xdgb_n1 dngb dn dgb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand, fast fall opens the dump switch
-Xdgb_n2 dgb1 dnok vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand, fast fall opens the dump switch
+Xug_p1 ug1 upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, up and allowed, lvt rise closes the dump switch soon after its partner opens
+Xug_p2 upg upkill ug1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, up and allowed, lvt rise closes the dump switch soon after its partner opens
+Xug_n1 upg upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the dump switch
+Xug_n2 upg upkill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the dump switch
+Xugb_p1 upgb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the output switch soon after its partner opens
+Xugb_p2 upgb upok vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the output switch soon after its partner opens
+Xugb_n1 upgb up ugb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the output switch
+Xugb_n2 ugb1 upok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the output switch
+Xdg_p1 dg1 dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, dn and allowed, lvt rise closes the output switch soon after its partner opens
+Xdg_p2 dng dnkill dg1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, dn and allowed, lvt rise closes the output switch soon after its partner opens
+Xdg_n1 dng dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the output switch
+Xdg_n2 dng dnkill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the output switch
+Xdgb_p1 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the dump switch soon after its partner opens
+Xdgb_p2 dngb dnok vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the dump switch soon after its partner opens
+Xdgb_n1 dngb dn dgb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the dump switch
+Xdgb_n2 dgb1 dnok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the dump switch
 
 * bias diode and pmos bias
 Xbd ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 ; diode, 16 fingers of 3.75 uA
@@ -61,6 +61,14 @@ Xbpn pbias ib_cp vss vss sky130_fd_pr__nfet_01v8 w=21 l=2.5 nf=3 ad=4.06 as=4.06
 Xbpd0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pmos bias diode, unit of the pmos tails
 Xbpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pmos bias diode, unit of the pmos tails
 Xbpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the pmos tails off when disabled
+
+* cascode bias
+* vcn sits one cascode vgs above the resistor's 0.25 V, so su and sd settle near 0.3 V.
+Xcb_p0 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA unit
+Xcb_p1 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA unit
+Xcb_d vcn vcn vcr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of the cascodes at code 4
+Xcb_r vcr vss vss sky130_fd_pr__res_high_po_0p35 l=24 ; about 22 kOhm, 0.25 V at 11 uA
+Xcb_c vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF against the kicks through the cascodes' gate overlap
 
 * up sink and its switches
 Xsu0 su ib_cp vss vss sky130_fd_pr__nfet_01v8 w=448 l=2.5 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 ; base, 64 fingers of 3.75 uA
@@ -72,8 +80,9 @@ Xsu1s su icp0 su1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xsu2s su icp1 su2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain-side code switch
 Xsu3s su icp2 su3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drain-side code switch
 Xsu4s su icp3 su4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drain-side code switch
-Xsuv su upgb vcp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; idle path, cancels the pmos source, 7 um fingers match the replica switch, lvt for room at V_hi
-Xsud su upg dump vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; up steers the sink away
+Xsuv suc upgb vcp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; idle path, cancels the pmos source, two 7 um fingers keep the channel charge small, lvt for room at V_hi
+Xsuc suc vcn su vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; cascode, holds su still while the switches move
+Xsud suc upg dump vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; up steers the sink away
 
 * dn sink, same as up
 Xsd0 sd ib_cp vss vss sky130_fd_pr__nfet_01v8 w=448 l=2.5 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 ; base, 64 fingers of 3.75 uA
@@ -85,8 +94,9 @@ Xsd1s sd icp0 sd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xsd2s sd icp1 sd2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as up sink
 Xsd3s sd icp2 sd3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as up sink
 Xsd4s sd icp3 sd4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as up sink
-Xsdv sd dng vcp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; dn steers the sink to vcp
-Xsdd sd dngb dump vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; idle path
+Xsdv sdc dng vcp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; dn steers the sink to vcp
+Xsdc sdc vcn sd vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; cascode, as up
+Xsdd sdc dngb dump vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; idle path
 
 * pmos source
 Xps vcp vpb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 ; 465 uA at code 15 with low overdrive for a high ro at V_hi, 10 um fingers
@@ -94,7 +104,8 @@ Xpoff vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * quarter replica of the idle branch
 Xrp rep vpb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; quarter of the source, same fingers
-Xrsw rs en rep vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one finger of the output switch, same bin as the main switch
+Xrsw rsc en rep vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one finger of the output switch, same bin as the main switch
+Xrsc rsc vcn rs vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one finger of the cascode
 Xrs0 rs ib_cp vss vss sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 ; quarter base, 16 fingers of 3.75 uA
 Xrs1 rs1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; quarter icp0, 1 fingers of 3.75 uA
 Xrs2 rs2 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=14 l=2.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; quarter icp1, 2 fingers of 3.75 uA
