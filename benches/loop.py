@@ -25,6 +25,9 @@ SETTLE_STEP = 20e-12
 SETTLE_STEP_TIME = 20e-9
 CHECK_CYCLES = 10
 CHECK_LEAD = 100e-12
+# an operating point that takes longer has fallen back on a transient that may never settle
+OP_TIMEOUT = 900
+
 # VCO control node, measured by the vco bench at 640 to 820 fF over the bands (tt)
 CONTROL_FF = 730.0
 
@@ -122,16 +125,18 @@ def simulate(folder, name, netlist, stop, vdd, vcp_start=None, step=STEP, tank=T
     run_folder = folder / name
     hold = f"vpreset xpll.vcp 0 {vcp_start:.5f}\n" if vcp_start is not None else ""
 
-    # Hold the tank at its 0 V DC level and guess the idle duty monitor's latch for the operating
-    # point only. The cross-coupled pair's DC gain and the latch's balanced state otherwise defeat
-    # source stepping, and the transient fallback took over 20 minutes.
+    # Hold the tank at its 0 V DC level, stop the ILFD ring at one node and guess the idle duty
+    # monitor's latch, for the operating point only. The cross-coupled pair's DC gain, the ring's
+    # balanced state and the latch otherwise defeat gmin and source stepping, and the transient
+    # fallback, which follows the free-running ring, took over 20 minutes. The held ring node
+    # also kicks the ring at the start of the transient.
     clamp = ""
     if tank:
-        clamp = ("vop_p coil_p 0 0\nvop_n coil_n 0 0\n"
+        clamp = ("vop_p coil_p 0 0\nvop_n coil_n 0 0\nvop_ring xpll.xilfd.ring1 0 0\n"
                  f".nodeset v(xpll.xdcm.held)=0 v(xpll.xdcm.held_n)={vdd:g}\n")
     op_deck = netlist + hold + clamp + "\n".join([
         ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
-    ngspice.run(op_deck, run_folder, f"{name}_op")
+    ngspice.run(op_deck, run_folder, f"{name}_op", timeout=OP_TIMEOUT)
 
     vectors = "v(xpll.ref) v(clk_fb) i(vsupply) v(xpll.vctrl) v(ref_src)"
     if tank:

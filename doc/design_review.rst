@@ -56,9 +56,11 @@ Findings on the plan
      - On loss of reference the watchdog held the pump after 16 feedback cycles, by which time
        vctrl had dropped 0.3 V and the ILFD could unlock.
      - major
-     - The PFD holds the pump itself on the third feedback edge without a reference edge.
-     - The pump testbench stops the reference mid-run and prints hold_step_mv at every corner
-       (a project row holds 100 mV). Later: the logic's loss-of-reference case.
+     - The PFD holds the pump itself on the third feedback edge without a reference edge,
+       counting the edge that met the last reference edge, so dn runs for one period.
+     - The pump testbench stops the reference in lock at V_hi and the project row hold_step
+       holds the vctrl step to 100 mV (71, 94 and 63 mV at tt, ss and ff). The pfd testbench
+       prints the edge count. Later: the logic's loss-of-reference case.
    * - DR6
      - The logic that reports a lost reference is clocked by that reference, so lock, irq and
        APB accesses hang while it is missing.
@@ -71,8 +73,10 @@ Findings on the plan
        and the planned testbench fed ideal edges.
      - major
      - Two binary searches, one in each chopper state, averaged. The dcm testbench drives the
-       monitor with real edges and compares with the duty measured at the same node.
-     - The dcm row dcm_error with 8 mismatch samples at tt, ss and ff.
+       monitor through two kit inverters into 30 fF and compares with the duty measured at
+       the pin.
+     - The dcm row dcm_error with 8 mismatch samples at tt, ss and ff. The drive from the VCO
+       and buffer with bench-only bias offsets is not built yet and is listed as pending.
    * - DR8
      - The CPU budget did not add up, and the long benches re-measured every block.
      - major
@@ -101,9 +105,9 @@ Findings of the second review
        tested.
      - Now: the clamp testbench holds up on at the largest pump current, then runs the
        feedback 25 % fast, and the project rows clamp_high and clamp_low hold the excursion
-       past V_hi' and V_lo' to 100 mV. At tt vctrl peaks 105 mV above V_hi' (0.24 V below the
-       rail), so clamp_high is pending. Later: pump clipping and ILFD slip in the model, and a
-       cold start over a full cycle of initial phases.
+       past V_hi' and V_lo' to 100 mV. vctrl peaks 92, 95 and 83 mV above V_hi' at tt, ss and
+       ff, at least 0.26 V below the rail. Later: pump clipping and ILFD slip in the model,
+       and a cold start over a full cycle of initial phases (the model is not built yet).
    * - R2
      - The frequency self-test accepted 160 plus or minus 2 counts of clk_mon over 256
        reference cycles, which passes a VCO-to-reference ratio of 20.2 (32 MHz off).

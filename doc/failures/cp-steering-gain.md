@@ -2,7 +2,7 @@
 
 Near lock the charge per unit of edge offset was 227, 339 and 649 uA at V_lo, V_mid and V_hi (tt, schematic, pump bench), where 300 uA is intended, so the loop gain K moved by a factor of almost three over the window. At V_hi a 28 um steering switch conducted only once its gate passed about 1.45 V, so the gaps between the two switches of a pair grew, the large sink nodes collapsed in them, and the charge grew faster than the PFD pulse.
 
-Each sink array now feeds its switches through an lvt cascode (28 um, gate at vcn), and the replica has a one-finger copy. vcn comes from two 5.6 uA pMOS units into an lvt diode at the cascodes' current density over 22 kOhm, with 1 pF on the node, so su and sd sit near 0.3 V and the DC pump current stays within 1 % from 0.4 to 1.3 V at tt (run d/dc in /work/runs/pump2, schematic, before the switches were halved). Because the sink current no longer follows the switch node, the switches are halved to two 7 um fingers, and the steering gates are about 0.65 of their old size, which keeps the PFD's load down.
+Each sink array now feeds its switches through an lvt cascode (28 um, gate at vcn), and the replica has a one-finger copy. vcn comes from two 5.6 uA pMOS units into an lvt diode at the cascodes' current density over 22 kOhm, with 1 pF on the node, so su and sd sit near 0.3 V and the DC pump current stays within 1 % from 0.4 to 1.3 V at tt (run d/dc in development folder pump2, schematic, before the switches were halved). Because the sink current no longer follows the switch node, the switches are halved to two 7 um fingers, and the steering gates are about 0.65 of their old size, which keeps the PFD's load down.
 
 | Corner | Lock gain at V_lo, V_mid, V_hi (uA) | Static offset (ps) | Spur (dBc) |
 |---|---|---|---|
@@ -10,4 +10,4 @@ Each sink array now feeds its switches through an lvt cascode (28 um, gate at vc
 | ss | 440, 589, 554 | -17.0, -21.8, -23.4 | -57.8 |
 | ff | 287, 302, 342 | -15.6, -12.1, -16.1 | -63.0 |
 
-These are from runs signoff_pump_tt5, signoff_pump_ss and signoff_pump_ff in /work/runs/pump2 (schematic). The spread over the window is 1.23 at tt, against 2.9 before. With the steering gates left at full size (run signoff_pump_tt4), the gain was 306, 345 and 362 uA, but the PFD then drew 204 uW in the pump bench. The gain still sits above 300 uA, by up to 37 % at tt and 96 % at ss, so the calibration of K remains open.
+These are from runs signoff_pump_tt5, signoff_pump_ss and signoff_pump_ff in development folder pump2 (schematic). The spread over the window is 1.23 at tt, against 2.9 before. With the steering gates left at full size (run signoff_pump_tt4), the gain was 306, 345 and 362 uA, but the PFD then drew 204 uW in the pump bench. The gain still sits above 300 uA, by up to 37 % at tt and 96 % at ss, so the calibration of K remains open.
