@@ -2,6 +2,7 @@
 """HOGARD closed-loop bench"""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -115,28 +116,34 @@ def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None, model=N
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, netlist, stop, vdd, vcp_start=None, step=STEP, tank=True):
+def simulate(folder, name, netlist, stop, vdd, step=STEP, tank=True, start=None):
     """Operating point, then the transient from it.
 
     The transient's own operating point does not converge on the whole synthesizer, while a
     plain 'op' does with source stepping, so the op's node voltages start the transient (uic).
-    A closed loop starts with vcp held at its preset for the op only.
+    A closed loop starts from the operating point of its open-loop phase run (start), so that the
+    ILFD and the dividers lock in the same state and the feedback meets the reference edges that
+    were placed on it. Started from its own operating point, the ILFD locked in another state at ss
+    and ff, and the loop was acquiring when the phase step came.
     """
     run_folder = folder / name
-    hold = f"vpreset xpll.vcp 0 {vcp_start:.5f}\n" if vcp_start is not None else ""
 
     # Hold the tank at its 0 V DC level, stop the ILFD ring at one node and guess the idle duty
     # monitor's latch, for the operating point only. The cross-coupled pair's DC gain, the ring's
     # balanced state and the latch otherwise defeat gmin and source stepping, and the transient
     # fallback, which follows the free-running ring, took over 20 minutes. The held ring node
     # also kicks the ring at the start of the transient.
-    clamp = ""
-    if tank:
-        clamp = ("vop_p coil_p 0 0\nvop_n coil_n 0 0\nvop_ring xpll.xilfd.ring1 0 0\n"
-                 f".nodeset v(xpll.xdcm.held)=0 v(xpll.xdcm.held_n)={vdd:g}\n")
-    op_deck = netlist + hold + clamp + "\n".join([
-        ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"]) + "\n"
-    ngspice.run(op_deck, run_folder, f"{name}_op", timeout=OP_TIMEOUT)
+    if start is None:
+        clamp = ""
+        if tank:
+            clamp = ("vop_p coil_p 0 0\nvop_n coil_n 0 0\nvop_ring xpll.xilfd.ring1 0 0\n"
+                     f".nodeset v(xpll.xdcm.held)=0 v(xpll.xdcm.held_n)={vdd:g}\n")
+        op_deck = netlist + clamp + "\n".join([
+            ".control", "set num_threads=1", "op", "wrnodev nodes.txt", "rusage time", ".endc", ".end"])
+        ngspice.run(op_deck + "\n", run_folder, f"{name}_op", timeout=OP_TIMEOUT)
+    else:
+        run_folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(start, run_folder / "nodes.txt")
 
     vectors = "v(xpll.ref) v(clk_fb) i(vsupply) v(xpll.vctrl) v(ref_src)"
     if tank:
@@ -343,7 +350,7 @@ def phase_run(folder, includes, vdd, presets, vctrl, stop, model=None, name="pha
         vco = measure.frequency(t_tank, v_tank, 0.0, start=stop - 15e-9)
     else:
         vco = RATIO * measure.frequency(t, wave["v(clk_fb)"], vdd / 2, start=stop - 15e-9)
-    return fb, delay, vco
+    return fb, delay, vco, folder / name / "nodes.txt"
 
 
 def reference_edges(fb, step_time, stop, earliest, lead=PHASE_STEP):
@@ -361,7 +368,7 @@ def reference_edges(fb, step_time, stop, earliest, lead=PHASE_STEP):
     return np.concatenate([before, after])
 
 
-def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time, stop, lead,
+def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time, stop, lead, start,
                 model=None, name="loop"):
     # the pad edge takes 50 ps to its midpoint, after the source starts at 0
     edges = reference_edges(fb, step_time, stop, delay + 60e-12, lead)
@@ -370,7 +377,7 @@ def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time, sto
           f"to {stop * 1e9:.0f} ns; reference path delay {delay * 1e12:.0f} ps", flush=True)
     netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay, model=model)
     step = STEP if model is None else SETTLE_STEP
-    return simulate(folder, name, netlist, stop, vdd, vcp_start=vctrl, step=step, tank=model is None)
+    return simulate(folder, name, netlist, stop, vdd, step=step, tank=model is None, start=start)
 
 
 def lock_figures(wave, vdd):
@@ -432,22 +439,24 @@ def presets_at_corner(folder, includes, vdd, target):
 
 def open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target, model=None, name="phase"):
     """Feedback edges at the preset, with the preset corrected once if the VCO reads off target."""
-    fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9, model, name)
+    fb, delay, vco, start = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9, model,
+                                      name)
     print(f"{name}: open loop at {vctrl:.4f} V, VCO {vco / 1e6:.2f} MHz", flush=True)
 
     # the tuning points read the VCO a few MHz off, so correct the preset once
     if abs(vco - target) > 1e6:
         vctrl += (target - vco) / kvco
-        fb, delay, vco = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9, model,
-                                   name + "_corrected")
+        fb, delay, vco, start = phase_run(folder, includes, vdd, presets, vctrl, STEP_TIME + 5e-9,
+                                          model, name + "_corrected")
         print(f"{name}: open loop at {vctrl:.4f} V, VCO {vco / 1e6:.2f} MHz", flush=True)
-    return vctrl, fb, delay
+    return vctrl, fb, delay, start
 
 
 def whole_run(folder, includes, vdd, presets, vctrl, kvco, target):
     """The whole transistor loop from the presets, with the phase step, for the full run."""
-    vctrl, fb, delay = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
-    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME, STOP, PHASE_STEP)
+    vctrl, fb, delay, start = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
+    wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME, STOP, PHASE_STEP,
+                       start)
     spread, mean, power = lock_figures(wave, vdd)
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"lock_error_ps = {spread * 1e12:.2f}")
@@ -458,18 +467,18 @@ def whole_run(folder, includes, vdd, presets, vctrl, kvco, target):
 def two_runs(folder, includes, vdd, presets, vctrl, kvco, target, fit):
     """Settling run on the fitted phase model, then reference cycles on transistors in lock."""
     model = {"fit": fit, "control_ff": CONTROL_FF}
-    settle_vctrl, fb, delay = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target,
-                                               model, "settle_phase")
+    settle_vctrl, fb, delay, start = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco,
+                                                      target, model, "settle_phase")
     wave = closed_loop(folder, includes, vdd, presets, settle_vctrl, fb, delay, SETTLE_STEP_TIME, STOP,
-                       PHASE_STEP, model, "settle")
+                       PHASE_STEP, start, model, "settle")
     spread, mean = settled_figures(wave, vdd)
     print(f"settling run: lock error {spread * 1e12:.2f} ps, static phase {mean * 1e12:.2f} ps", flush=True)
 
     # transistors from lock, with a small lead to show the sign of the correction
-    vctrl, fb, delay = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
+    vctrl, fb, delay, start = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
     stop = STEP_TIME + (CHECK_CYCLES + 1.5) / F_REF
     wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME, stop, CHECK_LEAD,
-                       name="transistor")
+                       start, name="transistor")
     made, first, last, moved, power = correction_figures(wave, vdd, STEP_TIME)
     print(f"transistor run: {made} VCO cycles in {CHECK_CYCLES} reference cycles, fb - ref "
           f"{first * 1e12:.1f} ps then {last * 1e12:.1f} ps, vctrl moved {moved * 1e3:.2f} mV", flush=True)

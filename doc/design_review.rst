@@ -124,3 +124,72 @@ Findings of the second review
        0x14.
      - Later: the logic bench reads every register at its byte address (the logic is not
        built yet).
+
+Measured CPU time
+-----------------
+
+Each bench prints its own cpu_s. The figures below are from the development runs named in the
+README, made while other runs shared the eight cores, so they read somewhat high. A bench with
+mismatch samples runs once for each sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+     - Note
+   * - loop
+     - LOOP_CPU_TT
+     - LOOP_CPU_SS
+     - LOOP_CPU_FF
+     - Two-run form. The whole transistor loop at tt takes about three CPU hours, so it is a
+       make target (``make lock``) and not part of CI.
+   * - vco
+     - 1834
+     - 1508
+     - 1495
+     - Eight tuning curves, the ILFD map, chirped lock edges at the kept codes and the
+       divide-by-32 chirp. Over the plan's 10 minutes.
+   * - dcm
+     - 110 to 115
+     - 117 to 120
+     - 105 to 113
+     - For each of 8 mismatch samples.
+   * - pump
+     - 155
+     - 164
+     - 192
+     -
+   * - clamp
+     - 116
+     - 116
+     - 199
+     -
+   * - pfd
+     - 114
+     - 105
+     - 104
+     -
+   * - ilfd
+     - 110
+     -
+     -
+     - tt from an earlier run of the same netlist.
+   * - dividers
+     - 72
+     -
+     -
+     - tt from an earlier run of the same netlist.
+   * - bias
+     - 9
+     - 10
+     - 8
+     -
+   * - buffer
+     - 2 to 3
+     - 2 to 3
+     - 2 to 3
+     - For each of 12 mismatch samples.

@@ -16,8 +16,8 @@ from hogard import measure, ngspice  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_lock.py WAVE VDD PNG")
+    if len(sys.argv) != 5:
+        sys.exit("usage: plot_lock.py WAVE VDD PNG TITLE")
     wave = ngspice.read_table(sys.argv[1])
     vdd = float(sys.argv[2])
     t = wave["time"]
@@ -38,7 +38,7 @@ def main():
     bottom.set_xlabel("time (us)")
     bottom.set_yscale("symlog", linthresh=10)
     bottom.grid(alpha=0.3)
-    figure.suptitle("Closed-loop lock after a 1 ns reference phase step (tt, transistors)", fontsize=9)
+    figure.suptitle(sys.argv[4], fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[3])
     print(f"wrote {sys.argv[3]}")

@@ -24,7 +24,40 @@ transistor netlists with junction areas and estimated wire loads, and no block i
 figure names the run that made it. `signoff run` measures them again in every CI run and writes them
 to `build/signoff/hogard/report.json`.
 
-RESULTS_TABLE
+| Row | Limit | Result | Source and run |
+|---|---|---|---|
+| cover_low | at most 3120 MHz | 2991.7, 2866.4 and 3111.1 MHz at tt, ss and ff | schematic, vco bench, development run vco3 |
+| cover_high | at least 3280 MHz | 3500.6, 3355.3 and 3626.9 MHz at tt, ss and ff | schematic, vco bench, development run vco3 |
+| band_span | 80 to 150 MHz | 102.1 to 136.0 MHz over all bands and corners | schematic, vco bench, development run vco3 |
+| band_overlap | at least 0.333 | 0.384 or more (ss) | schematic, vco bench, development run vco3 |
+| ilfd_margin_low | at least 20 MHz | 105.4 MHz or more (ss) | schematic, vco bench, development run vco3 |
+| ilfd_margin_high | at least 20 MHz | 151.3 MHz or more (ss) | schematic, vco bench, development run vco3 |
+| div32_margin | at least 10 % | 39.7 % or more (ss) | schematic, vco bench, development run vco3 |
+| ref_spur | at most -40 dBc (stretch -45) | -62.1, -57.8 and -63.0 dBc at tt, ss and ff | schematic, pump bench, development run v2 |
+| duty | 45 to 55 %, 3 sigma of 12 samples | 47.5 to 52.7 % over all corners | schematic, buffer bench, development run v2 |
+| dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.60, -0.59 and -0.54 % at tt, ss and ff | schematic, dcm bench, development runs final_tt, final_ss and final_ff |
+| power | at most 40 mW at tt | LOOP_POWER | schematic, loop bench, LOOP_RUN |
+| lock_typical | at most 10 ps at tt | LOOP_LOCK_TT | schematic, loop bench (two-run form), LOOP_RUN |
+| lock_corners | at most 10 ps, every corner | LOOP_LOCK_CORNERS | schematic, loop bench (two-run form), LOOP_RUN |
+| lock_time, bandwidth, phase_margin, jitter, model_agreement | as specified | not measured, the loop model is not built yet | model |
+| logic_failures, logic_cases | 0 failures, 6 cases | not measured, the logic is not built yet | RTL |
+| flow_violations and slack rows | 0 violations, no negative slack | not measured, the logic is not built yet | routed logic |
+| ilfd_area | reported | not measured, the ILFD is not drawn yet | extracted layout |
+
+The project adds its own rows for the design review's fixes.
+
+| Row | Limit | Result | Source and run |
+|---|---|---|---|
+| icp_r2_ratio | 0.3072 to 0.3262 | 0.3152 to 0.3160 | schematic, bias bench, development run v2 |
+| reset_pulse | 150 to 250 ps | 199.6 to 214.2 ps | schematic, pfd bench, development run v2 |
+| static_offset | -32 to 32 ps | -23.4 to -10.3 ps at V_lo, V_mid and V_hi | schematic, pump bench, development run v2 |
+| hold_step | at most 100 mV | 71.0, 94.4 and 62.9 mV at tt, ss and ff | schematic, pump bench, development run v2 |
+| clamp_high | -200 to 100 mV | 91.8, 94.9 and 82.5 mV at tt, ss and ff | schematic, clamp bench, development run v2 |
+| clamp_low | -200 to 100 mV | 51.1, 25.9 and 62.5 mV at tt, ss and ff | schematic, clamp bench, development run v2 |
+
+The development runs are `signoff sim` runs of one bench at the three corners. Run vco3 was made on
+commit c602cdb and run v2 on commit 162edfd, whose netlists are the same as this release's for those
+benches.
 
 Rows not yet met, and the parts of the specification not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.

@@ -92,4 +92,26 @@ test at V_hi' must leave that much room.
 
 ## Electrical characteristics
 
-CHARACTERISTICS_TABLE
+All figures in this table come from the schematic (transistor netlists of kit devices with
+junction areas and estimated wire loads), from the `signoff sim` runs that the README's results
+table names. Limits are the specification's.
+
+| Parameter | Condition | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Lowest frequency reached | bands with the calibrated ILFD | 2991.7 MHz | 2866.4 MHz | 3111.1 MHz | at most 3120 MHz |
+| Highest frequency reached | bands with the calibrated ILFD | 3500.6 MHz | 3355.3 MHz | 3626.9 MHz | at least 3280 MHz |
+| Band span | each of 8 bands, V_lo to V_hi | 119 to 120 MHz | 102 to 105 MHz | 132 to 136 MHz | 80 to 150 MHz |
+| VCO gain | over the window | 150 to 152 MHz/V | 136 to 139 MHz/V | 158 to 164 MHz/V | |
+| VCO control node capacitance | over the bands | 643 to 829 fF | 657 to 861 fF | 636 to 812 fF | |
+| Reference spur | PFD and pump in lock | -62.1 dBc | -57.8 dBc | -63.0 dBc | at most -40 dBc |
+| Static phase offset | V_lo, V_mid, V_hi | -12.7 to -10.3 ps | -23.4 to -17.0 ps | -16.1 to -12.1 ps | |
+| Pump charge gain near lock | V_lo to V_hi, icp_code 4 | 332 to 410 uA | 440 to 589 uA | 287 to 342 uA | 300 uA intended |
+| vctrl step after a lost reference | from lock at V_hi | 71.0 mV | 94.4 mV | 62.9 mV | |
+| Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 48.7 to 50.7 % (range) | 48.8 to 51.8 % (range) | 48.8 to 50.3 % (range) | 45 to 55 % |
+| Duty monitor error | 3 sigma of 8 samples | -0.60 % | -0.59 % | -0.54 % | -1 to 1 % |
+| Power, closed loop | monitors idle | LOOP_POWER_TT | | | at most 40 mW |
+
+Block power at tt from the block testbenches is 5.85 mW for the VCO, 3.90 mW for the buffer,
+1.41 mW for the pump, 0.36 mW for the ILFD, 0.18 mW for the PFD, 0.13 mW for the bias and 0.08 mW
+for the divide-by-4 and the reference divider. The idle divide-by-32 draws 6.9 nW and the idle duty
+monitor draws 10 nA or less.
