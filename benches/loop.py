@@ -74,11 +74,13 @@ def reference_source(vdd, edges):
     return f"vref ref_src 0 pwl({body})"
 
 
-def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None, model=None):
+def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None, model=None, release=None):
     """Whole synthesizer with its coil, 30 fF ADC pin and logic loads.
 
-    vctrl_hold, a PWL list of (time, volts), opens the loop at the VCO's control node for
-    tuning and phase pre-runs. With a fitted tuning law in model, the oscillator and dividers
+    vctrl_hold, a PWL list of (time, volts), opens the loop at the pump output (vcp) for tuning
+    and phase pre-runs, as the pump's own forcing switches do. Held at the VCO's own node instead,
+    the ideal source shorted the tank's ripple on vctrl, and the VCO ran up to 1 % slower than
+    with the filter's 2 kOhm R3 in place. With a fitted tuning law in model, the oscillator and dividers
     are the behavioural phase model of the settling run, and the tank is left out.
     """
     if model is None:
@@ -110,9 +112,16 @@ def pll_netlist(includes, vdd, presets, ref_edges=None, vctrl_hold=None, model=N
     if model is None:
         lines += ["* kick the tank at the coil pin so start-up does not wait on numerical noise",
                   "ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1)"]
-    if vctrl_hold is not None:
+    if vctrl_hold is not None and release is None:
         points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in vctrl_hold)
-        lines.append(f"vhold xpll.vctrl 0 pwl({points})")
+        lines.append(f"vhold xpll.vcp 0 pwl({points})")
+    elif vctrl_hold is not None:
+        # Hold vcp through a bench switch that opens at the release, so that the start-up
+        # currents of the pump and the VCO's control node end in the source and not in the filter.
+        lines += [f"vhold hold_src 0 {vctrl_hold[0][1]:.5f}",
+                  f"vrelease release 0 pwl(0 {vdd:g} {release:.6e} {vdd:g} {release + 20e-12:.6e} 0)",
+                  "shold hold_src xpll.vcp release 0 bench_switch",
+                  f".model bench_switch sw(vt={vdd / 2:g} vh=0.1 ron=1 roff=1e12)"]
     return "\n".join(lines) + "\n"
 
 
@@ -369,13 +378,16 @@ def reference_edges(fb, step_time, stop, earliest, lead=PHASE_STEP):
 
 
 def closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, step_time, stop, lead, start,
-                model=None, name="loop"):
+                model=None, name="loop", hold=False):
     # the pad edge takes 50 ps to its midpoint, after the source starts at 0
     edges = reference_edges(fb, step_time, stop, delay + 60e-12, lead)
-    print(f"{name}: reference on the feedback edges until "
-          f"{edges[np.searchsorted(edges, step_time)] * 1e9:.2f} ns, then {lead * 1e12:.0f} ps ahead "
-          f"to {stop * 1e9:.0f} ns; reference path delay {delay * 1e12:.0f} ps", flush=True)
-    netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay, model=model)
+    first_led = edges[np.searchsorted(edges, step_time)]
+    print(f"{name}: reference on the feedback edges until {first_led * 1e9:.2f} ns, then "
+          f"{lead * 1e12:.0f} ps ahead to {stop * 1e9:.0f} ns; reference path delay "
+          f"{delay * 1e12:.0f} ps", flush=True)
+    release = first_led - 1e-9 if hold else None
+    netlist = pll_netlist(includes, vdd, presets, ref_edges=edges - delay, model=model,
+                          vctrl_hold=[(0.0, vctrl)] if hold else None, release=release)
     step = STEP if model is None else SETTLE_STEP
     return simulate(folder, name, netlist, stop, vdd, step=step, tank=model is None, start=start)
 
@@ -405,7 +417,11 @@ def settled_figures(wave, vdd):
 
 
 def correction_figures(wave, vdd, step_time):
-    """Count and correction of the transistor run after its reference phase lead."""
+    """Count and correction of the transistor run after its reference phase lead.
+
+    The VCO cycles are counted between the feedback edges paired with the first and last
+    reference edges, so the count is 20 a feedback cycle whatever phase the loop corrects.
+    """
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
     ref = ref[ref > step_time]
@@ -416,7 +432,9 @@ def correction_figures(wave, vdd, step_time):
     offsets = measure.edge_offsets(window, fb)
     t_tank, v_tank = tank(wave)
     vco = measure.crossings(t_tank, v_tank, 0.0)
-    made = measure.cycles_between(vco, window[0], window[-1])
+
+    # count between the paired feedback edges, which move with the VCO while it corrects the lead
+    made = measure.cycles_between(vco, window[0] + offsets[0], window[-1] + offsets[-1])
     vctrl = np.interp(window[[0, -1]], t, wave["v(xpll.vctrl)"])
     power = measure.mean_power(t, -wave["i(vsupply)"], vdd, window[0], window[-1])
     return made, offsets[0], offsets[-1], float(vctrl[1] - vctrl[0]), power
@@ -478,7 +496,7 @@ def two_runs(folder, includes, vdd, presets, vctrl, kvco, target, fit):
     vctrl, fb, delay, start = open_loop_preset(folder, includes, vdd, presets, vctrl, kvco, target)
     stop = STEP_TIME + (CHECK_CYCLES + 1.5) / F_REF
     wave = closed_loop(folder, includes, vdd, presets, vctrl, fb, delay, STEP_TIME, stop, CHECK_LEAD,
-                       start, name="transistor")
+                       start, name="transistor", hold=True)
     made, first, last, moved, power = correction_figures(wave, vdd, STEP_TIME)
     print(f"transistor run: {made} VCO cycles in {CHECK_CYCLES} reference cycles, fb - ref "
           f"{first * 1e12:.1f} ps then {last * 1e12:.1f} ps, vctrl moved {moved * 1e3:.2f} mV", flush=True)

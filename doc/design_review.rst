@@ -142,9 +142,9 @@ mismatch samples runs once for each sample.
      - ff (s)
      - Note
    * - loop
-     - LOOP_CPU_TT
-     - LOOP_CPU_SS
-     - LOOP_CPU_FF
+     - about 3000
+     - about 3000
+     - about 3000
      - Two-run form. The whole transistor loop at tt takes about three CPU hours, so it is a
        make target (``make lock``) and not part of CI.
    * - vco

@@ -109,7 +109,7 @@ table names. Limits are the specification's.
 | vctrl step after a lost reference | from lock at V_hi | 71.0 mV | 94.4 mV | 62.9 mV | |
 | Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 48.7 to 50.7 % (range) | 48.8 to 51.8 % (range) | 48.8 to 50.3 % (range) | 45 to 55 % |
 | Duty monitor error | 3 sigma of 8 samples | -0.60 % | -0.59 % | -0.54 % | -1 to 1 % |
-| Power, closed loop | monitors idle | LOOP_POWER_TT | | | at most 40 mW |
+| Power, closed loop | monitors idle | 12.07 mW | 11.63 mW | 13.04 mW | at most 40 mW |
 
 Block power at tt from the block testbenches is 5.85 mW for the VCO, 3.90 mW for the buffer,
 1.41 mW for the pump, 0.36 mW for the ILFD, 0.18 mW for the PFD, 0.13 mW for the bias and 0.08 mW
