@@ -36,9 +36,9 @@ to `build/signoff/hogard/report.json`.
 | ref_spur | at most -40 dBc (stretch -45) | -62.1, -57.8 and -63.0 dBc at tt, ss and ff | schematic, pump bench, development run v2 |
 | duty | 45 to 55 %, 3 sigma of 12 samples | 47.5 to 52.7 % over all corners | schematic, buffer bench, development run v2 |
 | dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.60, -0.59 and -0.54 % at tt, ss and ff | schematic, dcm bench, development runs final_tt, final_ss and final_ff |
-| power | at most 40 mW at tt | 12.07 mW at tt | schematic, loop bench transistor run, development run quick2 |
-| lock_typical | at most 10 ps at tt | 0.40 ps at tt | schematic, loop bench settling run, development run v4 |
-| lock_corners | at most 10 ps, every corner | 0.40, 0.34 and 0.02 ps at tt, ss and ff, with 200 VCO cycles in 10 reference cycles in each transistor run | schematic, loop bench settling runs (development run v4) and transistor runs (development run quick2) |
+| power | at most 40 mW at tt | 12.07 mW at tt | schematic, loop bench transistor run, CI run of commit 336ed47 |
+| lock_typical | at most 10 ps at tt | 0.38 ps at tt (static phase -1.30 ps) | schematic, loop bench settling run, CI run of commit 336ed47 |
+| lock_corners | at most 10 ps, every corner | 0.38, 0.33 and 0.02 ps at tt, ss and ff, with 200 VCO cycles in 10 reference cycles in each transistor run | schematic, loop bench settling and transistor runs, CI run of commit 336ed47 |
 | lock_time, bandwidth, phase_margin, jitter, model_agreement | as specified | not measured, the loop model is not built yet | model |
 | logic_failures, logic_cases | 0 failures, 6 cases | not measured, the logic is not built yet | RTL |
 | flow_violations and slack rows | 0 violations, no negative slack | not measured, the logic is not built yet | routed logic |
@@ -87,7 +87,7 @@ code from two free-running runs of the divider, the band by a binary search on t
 at V_mid, the tuning curve of that band at V_lo, V_mid and V_hi, the control voltage that puts the
 VCO at 20 times the reference, and the pump code from the measured gain. For these runs a bench
 source holds the pump output (vcp), as the pump's forcing switches do, so the VCO sees the filter's
-R3 as it does in the loop. Every run starts from a source-stepped operating point.
+R3 as it does in the loop. Every open-loop run starts from its own source-stepped operating point.
 
 In the two-run form, a settling run keeps the bias, reference divider, PFD, pump and filter on
 transistors and replaces the oscillator and dividers by a phase model of the measured tuning curve.
@@ -96,8 +96,8 @@ from its last 32 reference cycles. A second run on transistors alone starts in l
 from the operating point of an open-loop run whose feedback edges place the reference, holds vcp
 through a bench switch until 1 ns before the first reference edge that is moved 100 ps ahead, and
 runs 10 reference cycles from there. It must show exactly 200 VCO cycles in those cycles and a
-correction of the right sign, or the bench fails. `power_mw` comes from that run. Set `HOGARD_LOOP=whole` for the
-whole transistor run, which `make lock` does.
+correction of the right sign, or the bench fails. `power_mw` comes from that run. Set
+`HOGARD_LOOP=whole` for the whole transistor run, which `make lock` does.
 
 ## Layout of the repository
 

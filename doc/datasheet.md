@@ -94,7 +94,8 @@ test at V_hi' must leave that much room.
 
 All figures in this table come from the schematic (transistor netlists of kit devices with
 junction areas and estimated wire loads), from the `signoff sim` runs that the README's results
-table names. Limits are the specification's.
+table names. The closed-loop power comes from the transistor run of the loop bench in the CI run
+of commit 336ed47. Limits are the specification's.
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
