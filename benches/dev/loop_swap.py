@@ -56,14 +56,15 @@ def main():
     vdd = CORNERS[args.corner]
     text = includes(real, args.corner)
     presets = {"band": args.band, "ilfd_code": args.ilfd, "icp_code": args.icp}
-    loop.STOP = args.stop
 
     # open-loop phase, then the closed loop from the given presets
     start = ngspice.cpu_seconds()
     print(f"transistor blocks: {', '.join(sorted(real)) or 'none'}", flush=True)
-    fb, delay, vco = loop.phase_run(folder, text, vdd, presets, args.vctrl, loop.STEP_TIME + 5e-9)
+    fb, delay, vco, operating_point = loop.phase_run(folder, text, vdd, presets, args.vctrl,
+                                                     loop.STEP_TIME + 5e-9)
     print(f"open loop: VCO {vco / 1e6:.2f} MHz", flush=True)
-    wave = loop.closed_loop(folder, text, vdd, presets, args.vctrl, fb, delay, loop.STEP_TIME)
+    wave = loop.closed_loop(folder, text, vdd, presets, args.vctrl, fb, delay, loop.STEP_TIME, args.stop,
+                            loop.PHASE_STEP, operating_point)
     spread, mean, power = loop.lock_figures(wave, vdd)
     print(f"lock error {spread * 1e12:.2f} ps, static phase {mean * 1e12:.2f} ps, "
           f"power {power * 1e3:.2f} mW, {ngspice.cpu_seconds() - start:.0f} CPU s")

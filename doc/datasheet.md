@@ -112,7 +112,10 @@ of commit 336ed47. Limits are the specification's.
 | Duty monitor error | 3 sigma of 8 samples | -0.60 % | -0.59 % | -0.54 % | -1 to 1 % |
 | Power, closed loop | monitors idle | 12.07 mW | 11.63 mW | 13.04 mW | at most 40 mW |
 
-Block power at tt from the block testbenches is 5.85 mW for the VCO, 3.90 mW for the buffer,
-1.41 mW for the pump, 0.36 mW for the ILFD, 0.18 mW for the PFD, 0.13 mW for the bias and 0.08 mW
-for the divide-by-4 and the reference divider. The idle divide-by-32 draws 6.9 nW and the idle duty
-monitor draws 10 nA or less.
+Block power at tt from the block testbenches (schematic) is 5.85 mW for the VCO (vco bench,
+development run vco3), 3.90 mW for the buffer, 1.41 mW for the pump, 0.18 mW for the PFD and
+0.13 mW for the bias (development run v2). The ILFD's 0.36 mW and the 0.08 mW of the divide-by-4
+and the reference divider come from earlier development runs of the ilfd and dividers benches on
+the same netlists, which CI does not run. The idle divide-by-32 draws 6.9 nW (dividers bench, same
+earlier run), and the idle duty monitor draws 10 nA or less (development run d7_idle_ss of the
+monitor, ss).
