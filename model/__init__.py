@@ -1,0 +1,1 @@
+"""HOGARD loop model: the sampled loop, its parameters, gain and calibration rule."""
