@@ -4,7 +4,8 @@ module hogard_ctrl_lock #(
     parameter int CYCLE_WIDTH = 9,
     parameter int EXPECTED = 256,
     parameter int GOOD_WINDOWS = 4,
-    parameter int GUARD = 3
+    parameter int GUARD = 3,
+    parameter int LOCK_TOLERANCE = 2
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -39,6 +40,10 @@ module hogard_ctrl_lock #(
     // A window is judged GUARD cycles after it closes, so that a reference loss whose report
     // arrives just after the close throws the window away instead of calling a loss of lock.
     // The clock of this block only runs around window ends once the loop is locked.
+    // The sum restarts from 0 when lock is declared, because the phase that acquisition began from
+    // can leave it at -2 to +2 once the loop has settled. In lock it may then reach 1 from the
+    // sampler and 1 from the last of the settling. A step of one reference period (4 ILFD cycles)
+    // gives at least 3, so a tolerance of 2 reports it whatever the count phase, where 3 would not.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             first         <= '0;
@@ -82,13 +87,15 @@ module hogard_ctrl_lock #(
                             if (steady && sum >= -1 && sum <= 1) begin
                                 drift <= 4'(sum);
                                 good  <= good + 1'b1;
-                                if (good == 3'(GOOD_WINDOWS - 1))
+                                if (good == 3'(GOOD_WINDOWS - 1)) begin
                                     locked <= 1'b1;
+                                    drift  <= '0;
+                                end
                             end else begin
                                 drift <= '0;
                                 good  <= '0;
                             end
-                        end else if (pending_held || sum < -3 || sum > 3) begin
+                        end else if (pending_held || sum < -LOCK_TOLERANCE || sum > LOCK_TOLERANCE) begin
                             locked <= 1'b0;
                             lol    <= 1'b1;
                             drift  <= '0;

@@ -12,6 +12,7 @@ module hogard_ctrl_sequencer #(
     parameter int LONG_EXPECTED = 1024,
     parameter int RATIO_TOLERANCE = 2,
     parameter int TAP_SETTLE = 32,
+    parameter int MID_SETTLE = 256,
     parameter int GAIN_WINDOW = 320,
     parameter int RELEASE_SETTLE = 32,
     parameter int ACQUIRE_TIMEOUT = 1600,
@@ -320,6 +321,8 @@ module hogard_ctrl_sequencer #(
                 duty_pending    <= 1'b0;
             end else if (restart) begin
                 // Power up, hold vctrl at V_mid and try band 4 once the oscillator has started
+                // A band search from a running loop also waits MID_SETTLE, because vctrl may start as
+                // high as V_hi' and the force buffer pulls it down by only 0.26 to 0.35 V a microsecond.
                 en              <= 1'b1;
                 forced          <= 1'b1;
                 forced_sel      <= TAP_MID;
@@ -335,7 +338,7 @@ module hogard_ctrl_sequencer #(
                 cal_ilfd        <= 4'd8;
                 job_start       <= 1'b1;
                 job_mode        <= MODE_MONITOR;
-                job_settle      <= 10'(warm ? TAP_SETTLE : START_WAIT);
+                job_settle      <= 10'(!warm ? START_WAIT : manual ? TAP_SETTLE : MID_SETTLE);
                 if (manual) begin
                     job_length <= '0;
                     state      <= MANUAL_START;
@@ -561,7 +564,7 @@ module hogard_ctrl_sequencer #(
                             cal_ilfd        <= 4'd8;
                             job_start       <= 1'b1;
                             job_mode        <= MODE_MONITOR;
-                            job_settle      <= 10'(TAP_SETTLE);
+                            job_settle      <= 10'(MID_SETTLE);
                             job_length      <= 10'(BAND_WINDOW);
                             if (manual)
                                 state <= RELEASE;

@@ -12,7 +12,9 @@ from model.loop import Loop
 PICOSECOND = 1e-12
 
 # Reference divider delay, a bench choice. In lock the feedback edges meet the reference edges, so
-# clk_half edges fall 200 ps after them and the logic's samplers see no coincident edges.
+# clk_half edges fall 200 ps after them. fb_state changes state_delay - divider_delay after clk_fb
+# rises, 213 ps with the tt parameters, so there the ILFD count that the logic reads in lock sits on
+# the edge of a step and moves by one as the phase settles.
 REFDIV_DELAY = 200e-12
 
 # duty monitor: the ladder's 41 taps sit at 20 to 30 % of vdd in 0.25 % steps and face the
@@ -68,6 +70,7 @@ class Plant:
         self.origin = 0
         self.now = 0
         self.outages = []
+        self.retunes = []
         self.pending = []
         self.order = 0
         self.levels = {}
@@ -100,6 +103,11 @@ class Plant:
 
     def reference_present(self, t):
         return not any(start <= t < stop for start, stop in self.outages)
+
+    def retune(self, start, reference_hz):
+        """Change the reference frequency from the first edge at or after start, in model seconds."""
+        self.retunes.append((start, 1.0 / reference_hz))
+        self.retunes.sort()
 
     # driving
 
@@ -146,10 +154,16 @@ class Plant:
     async def _run(self):
         index = 0
         clock_half = 0
+        base = self.phase
         edge = self.phase
         fresh = True
         while True:
-            following = self.phase + (index + 1) * self.period
+            # Count edges from the last retune, so that a long run gathers no rounding
+            if self.retunes and self.retunes[0][0] <= edge:
+                _, self.period = self.retunes.pop(0)
+                base = edge
+                index = 0
+            following = base + (index + 1) * self.period
             # The logic's outputs only move after a rising edge of clk_half
             if fresh:
                 changed = self._read_levels()

@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -15,11 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+sys.path.insert(0, str(ROOT))
+from hogard.ngspice import cpu_seconds  # noqa: E402
 
 
 def parse_arguments():
@@ -27,6 +23,11 @@ def parse_arguments():
     parser.add_argument("--case", default="", help="comma-separated case names (default: every case)")
     parser.add_argument("--params", default=str(DEFAULT_PARAMS), help="loop model parameter file")
     parser.add_argument("--ref-mhz", default="156,160,164", help="reference frequencies of the normal start")
+    parser.add_argument("--seed", type=int, default=0, help="loop model seed of the normal start")
+    parser.add_argument("--feedback-phase", type=float, default=0.0,
+                        help="feedback phase added at the release of vctrl in the normal start, clk_fb cycles")
+    parser.add_argument("--phases", type=int, default=1,
+                        help="normal starts a reference, at feedback phases spread evenly over one clk_fb cycle")
     parser.add_argument("--folder", default="", help="work folder (default: $SIGNOFF_DIR or build/dev/logic/run)")
     return parser.parse_args()
 
@@ -62,6 +63,8 @@ def main():
     references = [float(value) for value in arguments.ref_mhz.split(",") if value.strip()]
     if not references:
         sys.exit("logic: no reference frequency given")
+    if arguments.phases < 1:
+        sys.exit("logic: --phases must be at least 1")
     figures_path = folder / "figures.jsonl"
     results_path = folder / "results.xml"
     for stale in (figures_path, results_path):
@@ -100,6 +103,9 @@ def main():
         "HOGARD_PARAMS": str(params),
         "HOGARD_REF_MHZ": ",".join(f"{value:g}" for value in references),
         "HOGARD_FIGURES": str(figures_path),
+        "HOGARD_SEED": str(arguments.seed),
+        "HOGARD_FEEDBACK_PHASE": repr(arguments.feedback_phase),
+        "HOGARD_PHASES": str(arguments.phases),
         "COCOTB_LOG_LEVEL": os.environ.get("COCOTB_LOG_LEVEL", "INFO"),
     }
     cases = [name.strip() for name in arguments.case.split(",") if name.strip()]
@@ -129,10 +135,17 @@ def main():
         print(f"logic: case {name} {'passed' if passed else 'FAILED'} in {seconds:.1f} s", flush=True)
     lock_times = [record["lock_time_us"] for record in figures if "lock_time_us" in record]
     if any(name == "normal_start" for name, _, _ in results):
-        if "normal_start" in failures or len(lock_times) != len(references):
-            print("logic: the normal start did not lock at every reference, so no lock time is printed")
+        starts = len(references) * arguments.phases
+        print(f"logic: normal start with seed {arguments.seed}, {arguments.phases} feedback phase"
+              f"{'s' if arguments.phases > 1 else ''} a reference from {arguments.feedback_phase:g} clk_fb cycle: "
+              f"{len(lock_times)} of {starts} cold starts locked", flush=True)
+        if "normal_start" in failures or len(lock_times) != starts:
+            print("logic: the normal start did not lock every time, so no lock time is printed")
         else:
             print(f"lock_time_us = {max(lock_times):.2f}")
+        outcomes = [record["start_failed"] for record in figures if "start_failed" in record]
+        print(f"cold_starts = {starts}")
+        print(f"cold_start_failures = {sum(outcomes) + starts - len(outcomes)}")
     print(f"failures = {len(failures)}")
     print(f"cases = {len(results)}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

@@ -2,17 +2,19 @@
 
 import json
 import os
+from collections import deque
 from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from host import (CAL, CTRL, CTRL_BIST_DUTY, CTRL_BIST_FREQ, CTRL_EN, CTRL_FORCE, CTRL_MANUAL, CTRL_SEL_SHIFT,
                   CTRL_START, DUTY, FREQ, GAIN, STATUS, STATUS_BUSY, STATUS_LOL, STATUS_REF_LOST, Host, cal_word,
                   decode_cal, decode_status)
 from model import calibration
 from model.params import Params
+from model.tuning import TuningLaw
 from plant import Clocks, Comparator, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,11 +22,11 @@ CASES = ROOT / "tests" / "cases"
 PARAMS_PATH = os.environ["HOGARD_PARAMS"]
 REFERENCES = [float(value) * 1e6 for value in os.environ["HOGARD_REF_MHZ"].split(",")]
 FIGURES = os.environ["HOGARD_FIGURES"]
+SEED = int(os.environ.get("HOGARD_SEED", "0"))
+FEEDBACK_PHASE = float(os.environ.get("HOGARD_FEEDBACK_PHASE", "0"))
+PHASES = int(os.environ.get("HOGARD_PHASES", "1"))
 
 NOMINAL_REFERENCE = 160e6
-
-# codes and gain count of the cold start at 160 MHz with seed 0, from whichever case ran it first
-nominal_result = {}
 LOCK_LIMIT_US = 50
 WAIT_LIMIT_US = 80
 V_MID = 2
@@ -118,7 +120,6 @@ async def finish(dut, host, limit_us):
 
 def ilfd_holds(params, band, code, taps):
     """Whether the ILFD at code holds the VCO at every tap of the band, in the model's terms."""
-    from model.tuning import TuningLaw
     law = TuningLaw(params.tuning_vctrl, params.tuning_hz[band])
     centre, half = params.ilfd_centre(code), params.ilfd_half_range(code)
     return all(abs(law.frequency(params.tap(tap)) / params.ilfd_ratio - centre) < half for tap in taps)
@@ -172,32 +173,56 @@ async def reset_values(dut):
 
 # calibration
 
+async def shift_at_release(dut, plant, cycles):
+    """Move the feedback phase by cycles of clk_fb when the logic first releases vctrl."""
+    await FallingEdge(dut.vctrl_force)
+    plant.loop.shift_feedback(cycles)
+
+
 @cocotb.test()
 async def normal_start(dut):
-    """Cold start at each reference: calibrate, lock within 50 us, and report STATUS and CAL."""
+    """Cold start at each reference: calibrate, lock within 50 us, and report STATUS and CAL.
+
+    At each reference the start runs PHASES times, with the feedback moved at the release of vctrl
+    by FEEDBACK_PHASE plus k / PHASES cycles of clk_fb, so that PHASES of 8 spreads the release over
+    a whole feedback cycle in eighths.
+    """
     failures = []
+    slowest = None
     for reference in REFERENCES:
-        host, plant, start = await cold_start(dut, reference)
-        locked = await wait_for(dut.lock, 1, WAIT_LIMIT_US)
-        lock_time = now_us() - start
-        await Timer(1, "us")
-        status = decode_status(await host.read(STATUS))
-        cal = decode_cal(await host.read(CAL))
-        gain = await host.read(GAIN)
-        plant.stop()
-        rule = calibration.icp_code(gain)
-        if reference == NOMINAL_REFERENCE and locked and PARAMS_PATH == str(CASES / "model_tt.json"):
-            nominal_result.update(cal=cal, gain=gain)
-        text = (f"{reference / 1e6:g} MHz: lock {'at' if locked else 'not seen by'} {lock_time:.2f} us, "
-                f"band {cal['band']}, ILFD code {cal['ilfd_code']}, gain count {gain}, icp code {cal['icp_code']} "
-                f"(rule {rule}), STATUS.locked {status['locked']}, cal_error {status['cal_error']}, "
-                f"vctrl {plant.loop.vctrl:.3f} V")
-        figures = {"lock_time_us": lock_time, "reference_mhz": reference / 1e6} if locked else {}
-        record("normal_start", text, **figures)
-        if (not locked or lock_time > LOCK_LIMIT_US or not status["locked"] or status["cal_error"]
-                or cal["icp_code"] != rule):
-            failures.append(f"{reference / 1e6:g} MHz")
-    assert not failures, f"no lock within {LOCK_LIMIT_US} us, or a wrong pump code, at {', '.join(failures)}"
+        for index in range(PHASES):
+            shift = (FEEDBACK_PHASE + index / PHASES) % 1.0
+            host, plant, start = await cold_start(dut, reference, seed=SEED)
+            shifting = cocotb.start_soon(shift_at_release(dut, plant, shift)) if shift else None
+            locked = await wait_for(dut.lock, 1, WAIT_LIMIT_US)
+            lock_time = now_us() - start
+            await Timer(1, "us")
+            offset = dut.detector.drift.value.to_signed()
+            status = decode_status(await host.read(STATUS))
+            cal = decode_cal(await host.read(CAL))
+            gain = await host.read(GAIN)
+            plant.stop()
+            if shifting is not None:
+                shifting.cancel()
+            rule = calibration.icp_code(gain)
+            where = f"{reference / 1e6:g} MHz" + (f", release moved {shift:.3f} fb cycle" if shift else "")
+            text = (f"{where}: lock {'at' if locked else 'not seen by'} {lock_time:.2f} us, "
+                    f"band {cal['band']}, ILFD code {cal['ilfd_code']}, gain count {gain}, "
+                    f"icp code {cal['icp_code']} (rule {rule}), STATUS.locked {status['locked']}, "
+                    f"cal_error {status['cal_error']}, vctrl {plant.loop.vctrl:.3f} V, count offset {offset}")
+            failed = (not locked or lock_time > LOCK_LIMIT_US or not status["locked"] or status["cal_error"]
+                      or cal["icp_code"] != rule)
+            figures = {"lock_time_us": lock_time, "reference_mhz": reference / 1e6} if locked else {}
+            record("normal_start", text, start_failed=failed, **figures)
+            if failed:
+                failures.append(where)
+            elif slowest is None or lock_time > slowest[0]:
+                slowest = (lock_time, where)
+    starts = len(REFERENCES) * PHASES
+    if starts > 1:
+        record("normal_start", f"{starts} cold starts with seed {SEED}, {len(failures)} failed"
+               + (f", slowest lock {slowest[0]:.2f} us at {slowest[1]}" if slowest else ""))
+    assert not failures, f"no lock within {LOCK_LIMIT_US} us, or a wrong pump code, at {'; '.join(failures)}"
 
 
 @cocotb.test()
@@ -219,7 +244,6 @@ async def ilfd_exhausted(dut):
 
 def pulled_scale(params, band, code, side, beyond=1e-4):
     """Scale of the ILFD table that puts the VCO at V_mid just outside one lock edge of code."""
-    from model.tuning import TuningLaw
     target = TuningLaw(params.tuning_vctrl, params.tuning_hz[band]).frequency(params.tap(V_MID)) / params.ilfd_ratio
     edge = params.ilfd_lock_edges[1] if side == "upper" else params.ilfd_lock_edges[0]
     wanted = target / ((1 + edge) * (1 + beyond if side == "upper" else 1 - beyond))
@@ -353,52 +377,125 @@ async def ref_loss_locked(dut):
     assert not failures, f"failed after {', '.join(failures)}"
 
 
+# measurement unit steps and the gain count's mode
+MEASURE_IDLE, MEASURE_WINDOW, MEASURE_GUARD = 0, 3, 4
+MODE_CYCLES = 1
+
+# clk_half edges from the ILFD state that the sampler takes to the count that a window reads
+SAMPLER_LATENCY = 3
+
+
+def phase_at(history, time):
+    """ILFD phase of the model at time, between the two records that bracket it."""
+    for (t0, p0), (t1, p1) in zip(history, list(history)[1:]):
+        if t0 <= time <= t1:
+            return p0 + (p1 - p0) * (time - t0) / (t1 - t0)
+    raise AssertionError(f"no model record brackets {time * 1e6:.4f} us")
+
+
+async def watch_gain_windows(dut, plant, windows):
+    """Append the model's own ILFD cycle count over each gain window that the logic completes.
+
+    The model runs up to a reference period ahead of the logic, so its phase is recorded at every
+    clk_half edge with its own time, and read back at the edge whose ILFD state the window's two
+    samples hold.
+    """
+    measure = dut.sequencer.measure
+    history = deque(maxlen=SAMPLER_LATENCY + 6)
+    edges = deque(maxlen=SAMPLER_LATENCY + 1)
+    last = MEASURE_IDLE
+    opened = closed = None
+    while True:
+        await RisingEdge(dut.clk_half)
+        await ReadOnly()
+        edges.append(plant.time())
+        history.append((plant.loop.now, plant.loop.ilfd_phase))
+        step = int(measure.step.value)
+        if step == last:
+            continue
+        sampled = edges[0]
+        if step == MEASURE_WINDOW:
+            opened = phase_at(history, sampled)
+        elif last == MEASURE_WINDOW and step == MEASURE_GUARD:
+            closed = phase_at(history, sampled)
+        elif last == MEASURE_GUARD and step == MEASURE_IDLE and int(measure.job.value) == MODE_CYCLES:
+            windows.append(closed - opened)
+        last = step
+
+
+async def calibrate_watched(dut, outages_us=(), length_us=0.0):
+    """Cold start at 160 MHz with reference outages at the given times; return what was seen."""
+    host, plant, start = await cold_start(dut, NOMINAL_REFERENCE)
+    windows = []
+    watcher = cocotb.start_soon(watch_gain_windows(dut, plant, windows))
+    seen = []
+    shift = 0.0
+    for at_us in outages_us:
+        await Timer(round((start + at_us + shift - now_us()) * 1e6), "ps")
+        seen.append(await outage(dut, host, plant, length_us))
+        shift += length_us + 0.5
+    locked = await wait_for(dut.lock, 1, WAIT_LIMIT_US)
+    watcher.cancel()
+    result = decode_cal(await host.read(CAL))
+    gain = await host.read(GAIN)
+    plant.stop()
+    true_gain = windows[-1] - windows[-2] if len(windows) >= 2 else float("nan")
+    return {"seen": seen, "locked": locked, "cal": result, "gain": gain, "true_gain": true_gain}
+
+
 @cocotb.test()
 async def ref_loss_calibrating(dut):
     """Outages during calibration (band search, ILFD sweep and gain counts): ref_lost and irq are set,
-    APB reads complete, and the codes match the run without an outage. The gain count may differ by
-    the quantisation of its two windows, one count each."""
-    if not nominal_result:
-        host, plant, _ = await cold_start(dut, NOMINAL_REFERENCE)
-        assert await wait_for(dut.lock, 1, WAIT_LIMIT_US), "no lock without an outage"
-        nominal_result.update(cal=decode_cal(await host.read(CAL)), gain=await host.read(GAIN))
-        plant.stop()
-    reference, reference_gain = nominal_result["cal"], nominal_result["gain"]
-    record("ref_loss_calibrating", f"without an outage: {reference}, gain count {reference_gain}")
+    APB reads complete, and the result matches the run without an outage.
 
+    Each gain window reads the floor or the ceiling of its true ILFD count, depending on the phase at
+    which it opens, so the count difference can read any whole number within 2 of its true value, and
+    a run without an outage at another count phase could read any of them. The result matches when
+    the band and ILFD code are the same, the gain count lies within 2 of the true difference of the
+    run without an outage, and the pump code is the rule's code for the count read. The true
+    difference is the model's own count over the same windows.
+    """
+    clean = await calibrate_watched(dut)
+    reference, reference_gain, true_gain = clean["cal"], clean["gain"], clean["true_gain"]
     failures = []
+    if not clean["locked"] or not abs(reference_gain - true_gain) <= 2:
+        failures.append("the run without an outage")
+    record("ref_loss_calibrating", f"without an outage: {reference}, gain count {reference_gain} "
+           f"against a true difference of {true_gain:.2f}, locked {clean['locked']}")
+
     # outage starts in the band search, the ILFD sweep and the gain count of the run above
+    times = (4.0, 12.0, 24.0)
     for length in OUTAGES_US:
-        host, plant, start = await cold_start(dut, NOMINAL_REFERENCE)
-        seen = []
-        shift = 0.0
-        for at_us in (4.0, 12.0, 24.0):
-            await Timer(round((start + at_us + shift - now_us()) * 1e6), "ps")
-            seen.append(await outage(dut, host, plant, length))
-            shift += length + 0.5
-        locked = await wait_for(dut.lock, 1, WAIT_LIMIT_US)
-        result = decode_cal(await host.read(CAL))
-        gain = await host.read(GAIN)
-        plant.stop()
-        for at_us, item in zip((4, 12, 24), seen):
-            record("ref_loss_calibrating", f"{length:g} us outage from {at_us} us hit {item['during']}")
-        flagged = all(item["status"]["ref_lost"] and item["irq"] and item["cleared"] for item in seen)
-        ok = flagged and locked and result == reference and abs(gain - reference_gain) <= 2
+        found = await calibrate_watched(dut, times, length)
+        for at_us, item in zip(times, found["seen"]):
+            record("ref_loss_calibrating", f"{length:g} us outage from {at_us:g} us hit {item['during']}")
+        flagged = all(item["status"]["ref_lost"] and item["irq"] and item["cleared"] for item in found["seen"])
+        cal, gain = found["cal"], found["gain"]
+        rule = calibration.icp_code(gain)
+        codes = (cal["band"], cal["ilfd_code"]) == (reference["band"], reference["ilfd_code"])
+        ok = (flagged and found["locked"] and codes and abs(gain - true_gain) <= 2 and cal["icp_code"] == rule)
         record("ref_loss_calibrating", f"{length:g} us outages at 4, 12 and 24 us: ref_lost and irq "
-               f"{'every time' if flagged else 'NOT every time'}, locked {locked}, {result}, gain count {gain}")
+               f"{'every time' if flagged else 'NOT every time'}, locked {found['locked']}, {cal}, gain count "
+               f"{gain} (own true difference {found['true_gain']:.2f}), pump code rule {rule}")
         if not ok:
             failures.append(f"{length:g} us")
-    assert not failures, f"failed with outages of {', '.join(failures)}"
+    assert not failures, f"no match with {', '.join(failures)}"
 
 
 @cocotb.test()
 async def loss_of_lock(dut):
-    """One reference edge dropped in lock, a phase step of a whole period: STATUS.lol and irq are set
-    without ref_lost, and the loop reacquires from V_mid with the same codes."""
+    """One reference edge dropped in lock: STATUS.lol and irq are set without ref_lost, and the loop
+    reacquires from V_mid with the same codes.
+
+    The loop itself rides over the missing edge, but clk_half loses a cycle, so the logic counts one
+    reference period (4 ILFD cycles) more than it expects, as it would for a cycle slip. The case
+    prints the lock detector's count offset just before the edge is dropped.
+    """
     host, plant, _ = await cold_start(dut, NOMINAL_REFERENCE)
     assert await wait_for(dut.lock, 1, WAIT_LIMIT_US), "no first lock"
     codes = decode_cal(await host.read(CAL))
     await Timer(2, "us")
+    offset = dut.detector.drift.value.to_signed()
     plant.add_outage(plant.time() + 1e-9, plant.period)
     dropped = await wait_for(dut.lock, 0, 5)
     forced = await wait_for(dut.vctrl_force, 1, 2)
@@ -408,10 +505,73 @@ async def loss_of_lock(dut):
     after = decode_cal(await host.read(CAL))
     irq = int(dut.irq.value)
     plant.stop()
-    record("loss_of_lock", f"lock dropped {dropped}, vctrl forced to V_mid {forced}, relocked {relocked}, "
-           f"STATUS.lol {status['lol']}, ref_lost {status['ref_lost']}, irq {irq}, "
+    record("loss_of_lock", f"count offset {offset} in lock: lock dropped {dropped}, vctrl forced to V_mid {forced}, "
+           f"relocked {relocked}, STATUS.lol {status['lol']}, ref_lost {status['ref_lost']}, irq {irq}, "
            f"codes {'kept' if after == codes else f'changed to {after}'}")
     assert dropped and forced and relocked and status["lol"] and not status["ref_lost"] and irq and after == codes
+
+
+async def count_releases(dut, plant, seen):
+    """Count releases of vctrl until the monitor comes on again for a band search."""
+    while "recalibrated" not in seen:
+        await First(FallingEdge(dut.vctrl_force), RisingEdge(dut.mon_en))
+        if int(dut.mon_en.value):
+            seen["recalibrated"] = now_us()
+            seen["vctrl"] = plant.loop.vctrl
+        else:
+            seen["releases"] += 1
+
+
+def nearest_band(params, reference_hz):
+    """Band whose frequency at V_mid is nearest 20 times the reference, in the model."""
+    target = params.ilfd_ratio * params.div4_ratio * reference_hz
+    errors = [abs(TuningLaw(params.tuning_vctrl, hertz).frequency(params.tap(V_MID)) - target)
+              for hertz in params.tuning_hz]
+    return errors.index(min(errors))
+
+
+@cocotb.test()
+async def reference_step(dut):
+    """The reference steps in lock from 160 to 164 MHz, beyond the top of the locked band: STATUS.lol
+    and irq are set without ref_lost, the loop is released once more with the same codes, and then
+    the logic calibrates again and locks at 164 MHz in the band nearest 3.28 GHz at V_mid."""
+    stepped = 164e6
+    params = Params.load(PARAMS_PATH)
+    host, plant, _ = await cold_start(dut, NOMINAL_REFERENCE, params=params)
+    assert await wait_for(dut.lock, 1, WAIT_LIMIT_US), "no first lock"
+    codes = decode_cal(await host.read(CAL))
+    top = TuningLaw(params.tuning_vctrl, params.tuning_hz[codes["band"]]).frequency(params.tap(4))
+    assert top < 20 * stepped, (f"band {codes['band']} reaches {top / 1e9:.4f} GHz at V_hi', so a step to "
+                                f"{stepped / 1e6:g} MHz would not unlock the loop")
+    await Timer(2, "us")
+    seen = {"releases": 0}
+    watcher = cocotb.start_soon(count_releases(dut, plant, seen))
+    step_us = now_us()
+    plant.retune(plant.time(), stepped)
+    dropped = await wait_for(dut.lock, 0, 5)
+    dropped_us = now_us() - step_us
+    relocked = await wait_for(dut.lock, 1, 60)
+    relock_us = now_us() - step_us
+    watcher.cancel()
+    await Timer(1, "us")
+    status = decode_status(await host.read(STATUS))
+    after = decode_cal(await host.read(CAL))
+    gain = await host.read(GAIN)
+    irq = int(dut.irq.value)
+    plant.stop()
+    rule = calibration.icp_code(gain)
+    recalibrated = seen.get("recalibrated")
+    nearest = nearest_band(params, stepped)
+    record("reference_step", f"band {codes['band']} tops out at {top / 1e6:.1f} MHz against {20 * stepped / 1e6:.0f} MHz: "
+           f"lock dropped {dropped} after {dropped_us:.2f} us, STATUS.lol {status['lol']}, ref_lost "
+           f"{status['ref_lost']}, irq {irq}, {seen['releases']} release before calibrating again"
+           + (f" at {recalibrated - step_us:.2f} us from vctrl {seen['vctrl']:.3f} V" if recalibrated
+              else " (never calibrated again)")
+           + f", relocked {relocked} at {relock_us:.2f} us with {after} (nearest band {nearest}), gain count {gain}, "
+           f"pump code rule {rule}, cal_error {status['cal_error']}")
+    assert (dropped and status["lol"] and irq and not status["ref_lost"] and seen["releases"] == 1 and recalibrated
+            and relocked and status["locked"] and not status["cal_error"] and after["band"] == nearest
+            and after["icp_code"] == rule), "no loss of lock, single release and new calibration"
 
 
 # self-tests
