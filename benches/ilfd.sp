@@ -1,22 +1,33 @@
-ILFD free-running map and lock range
-.include spice/hogard_ilfd.spice
+HOGARD ILFD free-running map, lock range, input load and power
 
 .param hold=20n tau=0.7n
 
-* supply and code
+* supply and reference
 * The source on ib_ilfd stands in for hogard_bias, which sinks 20 uA there.
 Vdd vdd 0 {vdd}
 Iilfd ib_ilfd 0 20u
-V0 code0 0 0
-V1 code1 0 0
-V2 code2 0 0
-V3 code3 0 {vdd}
+
+* code pins, stepped through 0 to 15 for the map or held at one code
+* Code 0 holds for 40 ns from the operating point and every later code for 20 ns. The edges take
+* 200 ps, since 50 ps edges at a 20 ps step stopped the run on a time step too small.
+Vmap0 map0 0 pwl(0 0 40n 0 40.2n {vdd} 60n {vdd} 60.2n 0 80n 0 80.2n {vdd} 100n {vdd} 100.2n 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0 160n 0 160.2n {vdd} 180n {vdd} 180.2n 0 200n 0 200.2n {vdd} 220n {vdd} 220.2n 0 240n 0 240.2n {vdd} 260n {vdd} 260.2n 0 280n 0 280.2n {vdd} 300n {vdd} 300.2n 0 320n 0 320.2n {vdd})
+Vmap1 map1 0 pwl(0 0 60n 0 60.2n {vdd} 100n {vdd} 100.2n 0 140n 0 140.2n {vdd} 180n {vdd} 180.2n 0 220n 0 220.2n {vdd} 260n {vdd} 260.2n 0 300n 0 300.2n {vdd})
+Vmap2 map2 0 pwl(0 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n 0 260n 0 260.2n {vdd})
+Vmap3 map3 0 pwl(0 0 180n 0 180.2n {vdd})
+Vusemap usemap 0 1
+Vfix0 fix0 0 0
+Vfix1 fix1 0 0
+Vfix2 fix2 0 0
+Vfix3 fix3 0 0
+Bcode0 code0 0 V = v(usemap)*v(map0) + (1 - v(usemap))*v(fix0)
+Bcode1 code1 0 V = v(usemap)*v(map1) + (1 - v(usemap))*v(fix1)
+Bcode2 code2 0 V = v(usemap)*v(map2) + (1 - v(usemap))*v(fix2)
+Bcode3 code3 0 V = v(usemap)*v(map3) + (1 - v(usemap))*v(fix3)
 
 * tank stand-in through 100 Ohm
-* The chirp holds its start frequency for the hold time, ramps at the fast rate
-* for the fast time, then at the slow rate.
-* Its settings are DC sources, in GHz, MHz/ns, ns and V, so that the control
-* script can alter them without a reset, which would restart the CPU count.
+* The chirp holds its start frequency for the hold time, ramps at the fast rate for the fast time,
+* then at the slow rate. Its settings are DC sources, in GHz, MHz/ns, ns and V, so that the
+* control script can alter them without a reset.
 Vstart start 0 3.2
 Vfast fast 0 0
 Vfasttime fasttime 0 0
@@ -30,9 +41,13 @@ Btank tank 0 V = v(amplitude)*sin(v(theta))
 Rtank tank sense 100
 Vsense sense inj 0
 
-* divider and its load
+* divider with the divide-by-4 and its loads
 Xdut vdd 0 inj code0 code1 code2 code3 ib_ilfd out hogard_ilfd
-Cload out 0 10f $ div4 clock input and wire, estimated
+Xdiv4 vdd 0 out clk_fb fb_state0 fb_state1 hogard_div4
+Cwire out 0 6f $ estimated
+Cpfd clk_fb 0 32f $ PFD and logic inputs with wire, estimated
+Cstate0 fb_state0 0 10f $ logic input, estimated
+Cstate1 fb_state1 0 10f $ logic input, estimated
 
 * phase of the output against input/5, two-pole filtered
 Bmixi mixi 0 V = (v(out) - vdd/2)*cos(v(theta)/5)
@@ -63,218 +78,162 @@ Bvoltsin voltsin 0 V = v(inj)*sin(v(theta))
 Bvoltcos voltcos 0 V = v(inj)*cos(v(theta))
 
 * kick the ring, whose DC point is metastable, so it starts without injection
-.ic v(xdut.ring1)=0 v(xdut.ring2)=1.8 v(xdut.ring3)=0 v(xdut.ring4)=1.8 v(xdut.ring5)=0
+.ic v(xdut.ring1)=0 v(xdut.ring2)=1.7 v(xdut.ring3)=0 v(xdut.ring4)=1.7 v(xdut.ring5)=0
 .options method=trap
 
 .control
 set num_threads=1
 
-* read the supply for the code levels
+* read the supply and check the filtered reference at the operating point
 op
 let supply = v(vdd)
 set vsupply = "$&supply"
+let offset = 1e3*(v(xdut.pquiet) - v(ib_ilfd))
+echo "reference_offset_mv = $&offset"
+if abs(offset) > 2
+  echo "error: the ILFD's filtered reference sits $&offset mV from ib_ilfd at the operating point"
+end
 destroy all
 
-* map the free-running frequency over all codes
+* map every code in one run
+* Each code is read from two windows of three output cycles in its last 14.5 ns, which must agree
+* within 1 MHz.
 echo "free-running map"
-let nearest = 8
+let half = $vsupply/2
+save v(out)
+tran 20p 342n 0 20p
+let nearest = 0
 let nearerr = 1e12
-let fnearest = 0
 let maxstep = 0
+let worst = 0
 let fprev = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let c = $code
-  let bit0 = c - 2*floor(c/2)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit3 = floor(c/8)
-  alter V0 dc = $&bit0*$vsupply
-  alter V1 dc = $&bit1*$vsupply
-  alter V2 dc = $&bit2*$vsupply
-  alter V3 dc = $&bit3*$vsupply
-  tran 20p 31n
-  meas tran tfirst when v(out)=0.9 rise=1 td=18n
-  meas tran tlast when v(out)=0.9 rise=6 td=18n
-  let freq = 5/(tlast - tfirst)
-  echo "code $code: $&freq Hz"
-  if c = 0
-    set ffree0 = "$&freq"
+let c = 0
+while c < 16
+  let td = 40n + 20n*c - 14.5n
+  meas tran edge1 when v(out)=$&half rise=1 td=$&td > /dev/null
+  meas tran edge4 when v(out)=$&half rise=4 td=$&td > /dev/null
+  meas tran edge7 when v(out)=$&half rise=7 td=$&td > /dev/null
+  let early = 3/(edge4 - edge1)
+  let late = 3/(edge7 - edge4)
+  if abs(late - early) > worst
+    let worst = abs(late - early)
   end
-  if c = 8
-    set ffree8 = "$&freq"
+  if abs(5*late - 3.2e9) < nearerr
+    let nearerr = abs(5*late - 3.2e9)
+    let nearest = c
+    let fcentre = 5*late
   end
-  if c = 15
-    set ffree15 = "$&freq"
-  end
-  let newstep = maxstep
-  if fprev > 0
-    let step = abs(freq - fprev)/freq
-    if freq > fprev
-      let step = abs(freq - fprev)/fprev
+  if c > 0
+    if late < fprev
+      let step = (fprev - late)/late
+    else
+      let step = (late - fprev)/fprev
     end
     if step > maxstep
-      let newstep = step
+      let maxstep = step
     end
   end
-  let err = abs(5*freq - 3.2e9)
-  let newnearest = nearest
-  let newerr = nearerr
-  let newfreq = fnearest
-  if err < nearerr
-    let newnearest = c
-    let newerr = err
-    let newfreq = freq
+  if c = 0
+    let ffree0 = late
   end
-* carry the running results past destroy
-  set keep = ( "$&newnearest" "$&newerr" "$&newfreq" "$&newstep" "$&freq" )
-  destroy all
-  let nearest = $keep[1]
-  let nearerr = $keep[2]
-  let fnearest = $keep[3]
-  let maxstep = $keep[4]
-  let fprev = $keep[5]
+  if c = 8
+    let ffree8 = late
+  end
+  if c = 15
+    let ffree15 = late
+  end
+  echo "code $&c: $&late Hz"
+  let fprev = late
+  let c = c + 1
 end
-set codenearest = "$&nearest"
-set fcodenearest = "$&fnearest"
-echo "nearest code to 3.2 GHz: $codenearest"
-
-* find the lock edges with chirps outward from 5*f_free
-* Each ramp runs at 8 MHz/ns to a reach and then at 1 MHz/ns until the phase
-* drifts by 0.9 rad. The reach is 5 % for the first code at 0.35 V and 0.9 of
-* the last 0.35 V edge after that. A slip during the fast part is measured
-* again at the slow rate from the start.
-* pass 1 is the nearest code, pass 2 is code 8 when that differs
-foreach which 1 2
-  let run = 1
-  if $which = 2
-    set code = 8
-    let fcentre = 5*$ffree8
-    if nearest = 8
-      let run = 0
-    end
-  else
-    set code = $codenearest
-    let fcentre = 5*$fcodenearest
-  end
-  if run = 1
-    let c = $code
-    let bit0 = c - 2*floor(c/2)
-    let bit1 = floor(c/2) - 2*floor(c/4)
-    let bit2 = floor(c/4) - 2*floor(c/8)
-    let bit3 = floor(c/8)
-    set bits = ( "$&bit0" "$&bit1" "$&bit2" "$&bit3" )
-    set fstart = "$&fcentre"
-    if $which = 1
-      let reach = 0.05*fcentre
-      set reachup = "$&reach"
-      set reachdown = "$&reach"
-    else
-      let reach = 0.9*$reachup
-      set reachup = "$&reach"
-      let reach = 0.9*$reachdown
-      set reachdown = "$&reach"
-    end
-    foreach amplitude 0.35 0.6
-      foreach direction 1 -1
-        if $direction > 0
-          let tf = $reachup/8e15
-        else
-          let tf = $reachdown/8e15
-        end
-        let attempt = 0
-        let done = 0
-        let shift = 0
-        while done = 0
-          let tstop = 20n + tf + 320n
-          let rf = $direction*8e15
-          let rs = $direction*1e15
-          let startghz = $fstart/1e9
-          let tfns = tf/1e-9
-          set chirp = ( "$&startghz" "$&tfns" "$&tstop" )
-          alter V0 dc = $bits[1]*$vsupply
-          alter V1 dc = $bits[2]*$vsupply
-          alter V2 dc = $bits[3]*$vsupply
-          alter V3 dc = $bits[4]*$vsupply
-          alter Vamplitude dc = $amplitude
-          alter Vstart dc = $chirp[1]
-          alter Vfast dc = $direction*8
-          alter Vslow dc = $direction
-          alter Vfasttime dc = $chirp[2]
-* run one ramp until the drift detector stops it
-          stop when v(drift) < 0.62
-          tran 6.25p $chirp[3] 0 6.25p
-* take off the hold and the 1.4 ns delay of the phase filter
-          let tramp = time[length(time) - 1] - 20n - 1.4n
-          if tramp < tf
-            let newshift = rf*tramp
-          else
-            let newshift = rf*tf + rs*(tramp - tf)
-          end
-          let newtf = tf
-          let newdone = 1
-          if tramp < tf + 3n
-            if attempt < 1
-              let newtf = 0
-              let newdone = 0
-            end
-          end
-          set keep = ( "$&newshift" "$&newtf" "$&newdone" )
-          destroy all
-          delete all
-          let shift = $keep[1]
-          let tf = $keep[2]
-          let done = $keep[3]
-          let attempt = attempt + 1
-        end
-        let edge = ($fstart + shift)/1e6
-        echo "code $code, $amplitude V, direction $direction: edge $&edge MHz"
-        let reach = 0.9*abs(shift)
-        if $direction > 0
-          if $amplitude = 0.35
-            set high35 = "$&edge"
-            set reachup = "$&reach"
-          else
-            set high60 = "$&edge"
-          end
-        else
-          if $amplitude = 0.35
-            set low35 = "$&edge"
-            set reachdown = "$&reach"
-          else
-            set low60 = "$&edge"
-          end
-        end
-      end
-    end
-    if $which = 1
-      set nearedges = ( "$low35" "$high35" "$low60" "$high60" )
-    end
-    set edges8 = ( "$low35" "$high35" "$low60" "$high60" )
-  end
+let worst_mhz = worst/1e6
+echo "map_window_mhz = $&worst_mhz"
+if worst_mhz > 1
+  echo "error: a code of the ILFD map moved $&worst_mhz MHz between its two windows"
 end
-
-* lock at 3.2 GHz with the nearest code and 0.35 V for input load and power
-let c = $codenearest
+set keep = ( "$&nearest" "$&fcentre" "$&maxstep" "$&ffree0" "$&ffree8" "$&ffree15" )
+destroy all
+delete all
+save all
+alter Vusemap dc = 0
+let c = $keep[1]
 let bit0 = c - 2*floor(c/2)
 let bit1 = floor(c/2) - 2*floor(c/4)
 let bit2 = floor(c/4) - 2*floor(c/8)
 let bit3 = floor(c/8)
-set bits = ( "$&bit0" "$&bit1" "$&bit2" "$&bit3" )
-alter V0 dc = $bits[1]*$vsupply
-alter V1 dc = $bits[2]*$vsupply
-alter V2 dc = $bits[3]*$vsupply
-alter V3 dc = $bits[4]*$vsupply
+alter Vfix0 dc = $&bit0*$vsupply
+alter Vfix1 dc = $&bit1*$vsupply
+alter Vfix2 dc = $&bit2*$vsupply
+alter Vfix3 dc = $&bit3*$vsupply
+echo "nearest code to 3.2 GHz: $keep[1]"
+
+* find the lock edges with chirps outward from 5*f_free at 0.35 V
+* Each ramp runs at 8 MHz/ns to 5 % of the centre and then at 0.5 MHz/ns until the phase drifts by
+* 0.9 rad. A slip during the fast part is measured again at the slow rate from the start. A chirp finds
+* the edge late, because the ring's phase turns slowly near it, so the range reads somewhat high.
+set fstart = $keep[2]
+foreach direction 1 -1
+  let tf = 0.05*$fstart/8e15
+  let attempt = 0
+  let done = 0
+  while done = 0
+    let tstop = 20n + tf + 640n
+    let rf = $direction*8e15
+    let rs = $direction*0.5e15
+    let startghz = $fstart/1e9
+    let tfns = tf/1e-9
+    set chirp = ( "$&startghz" "$&tfns" "$&tstop" )
+    alter Vamplitude dc = 0.35
+    alter Vstart dc = $chirp[1]
+    alter Vfast dc = $direction*8
+    alter Vslow dc = $direction*0.5
+    alter Vfasttime dc = $chirp[2]
+    stop when v(drift) < 0.62
+    tran 6.25p $chirp[3] 0 6.25p
+* take off the hold and the 1.4 ns delay of the phase filter
+    let tramp = time[length(time) - 1] - 20n - 1.4n
+    if tramp < tf
+      let newshift = rf*tramp
+    else
+      let newshift = rf*tf + rs*(tramp - tf)
+    end
+    let newtf = tf
+    let newdone = 1
+    if tramp < tf + 3n
+      if attempt < 1
+        let newtf = 0
+        let newdone = 0
+      end
+    end
+    set state = ( "$&newshift" "$&newtf" "$&newdone" )
+    destroy all
+    delete all
+    let shift = $state[1]
+    let tf = $state[2]
+    let done = $state[3]
+    let attempt = attempt + 1
+  end
+  let edge = ($fstart + shift)/1e6
+  echo "direction $direction: edge $&edge MHz"
+  if $direction > 0
+    set high35 = "$&edge"
+  else
+    set low35 = "$&edge"
+  end
+end
+
+* lock at 3.2 GHz and 0.35 V for the input load and the power
 alter Vstart dc = 3.2
 alter Vfast dc = 0
 alter Vslow dc = 0
 alter Vfasttime dc = 0
 alter Vamplitude dc = 0.35
 tran 6.25p 40n 0 6.25p
-meas tran isin integ v(currsin) from=20n to=40n
-meas tran icos integ v(currcos) from=20n to=40n
-meas tran vsin integ v(voltsin) from=20n to=40n
-meas tran vcos integ v(voltcos) from=20n to=40n
-meas tran supplycurrent avg i(Vdd) from=20n to=40n
+meas tran isin integ v(currsin) from=20n to=40n > /dev/null
+meas tran icos integ v(currcos) from=20n to=40n > /dev/null
+meas tran vsin integ v(voltsin) from=20n to=40n > /dev/null
+meas tran vcos integ v(voltcos) from=20n to=40n > /dev/null
+meas tran supplycurrent avg i(Vdd) from=20n to=40n > /dev/null
 let cin = (icos*vsin - isin*vcos)/(vsin^2 + vcos^2)/(2*pi*3.2e9)*1e15
 let pmw = -supplycurrent*$vsupply*1e3
 set cin35 = "$&cin"
@@ -282,22 +241,14 @@ set power35 = "$&pmw"
 destroy all
 
 * print the figures
-let ffree0 = $ffree0/1e6
-let ffree8 = $ffree8/1e6
-let ffree15 = $ffree15/1e6
-let stepmax = maxstep*100
-let low35 = $nearedges[1]
-let high35 = $nearedges[2]
-let low60 = $nearedges[3]
-let high60 = $nearedges[4]
-let low35c8 = $edges8[1]
-let high35c8 = $edges8[2]
-let low60c8 = $edges8[3]
-let high60c8 = $edges8[4]
+let ffree0 = $keep[4]/1e6
+let ffree8 = $keep[5]/1e6
+let ffree15 = $keep[6]/1e6
+let stepmax = 100*$keep[3]
+let nearest = $keep[1]
+let low35 = $low35
+let high35 = $high35
 let range35 = 200*(high35 - low35)/(high35 + low35)
-let range60 = 200*(high60 - low60)/(high60 + low60)
-let range35c8 = 200*(high35c8 - low35c8)/(high35c8 + low35c8)
-let range60c8 = 200*(high60c8 - low60c8)/(high60c8 + low60c8)
 let halfwidth = (high35 - low35)/10
 let offset = (3200 - (high35 + low35)/2)/5
 let polesq = halfwidth^2 - offset^2
@@ -315,15 +266,6 @@ echo "nearest_code = $&nearest"
 echo "lock_low_035_mhz = $&low35"
 echo "lock_high_035_mhz = $&high35"
 echo "lock_range_035_pct = $&range35"
-echo "lock_low_060_mhz = $&low60"
-echo "lock_high_060_mhz = $&high60"
-echo "lock_range_060_pct = $&range60"
-echo "lock8_low_035_mhz = $&low35c8"
-echo "lock8_high_035_mhz = $&high35c8"
-echo "lock8_range_035_pct = $&range35c8"
-echo "lock8_low_060_mhz = $&low60c8"
-echo "lock8_high_060_mhz = $&high60c8"
-echo "lock8_range_060_pct = $&range60c8"
 echo "tracking_pole_mhz = $&pole"
 echo "input_cap_ff = $&cin35"
 echo "power_mw = $&power"

@@ -14,6 +14,7 @@ xrailoff vmon mon_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * input coupling and self-bias
 xcouple tank gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, several times the gate so the tank swing reaches it
 xbias gate amp vss sky130_fd_pr__res_high_po_0p35 l=40 $ about 40 kOhm, high-pass corner well below 2.9 GHz
+xbalance tank vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22 fF, matches the ILFD's input load on the other tank node
 xpamp amp gate vmon vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gain at 3.85 GHz from 0.35 V peak at ss, bias current sets the power
 xnamp amp gate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of xpamp, trip point near mid-rail
 

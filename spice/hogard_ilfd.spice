@@ -2,89 +2,95 @@
 
 .subckt hogard_ilfd vdd vss inj ilfd0 ilfd1 ilfd2 ilfd3 ib_ilfd ilfd_out
 
-* five-stage ring on the shared tail
-Xringp1 ring2 ring1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ self-loaded, runs 640 MHz at code 8 with about 1 V across the ring, leaving the tail headroom
-Xringn1 ring2 ring1 tail vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ about 0.4 of the pull-up, for a centred trip point at that supply
-Xringp2 ring3 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xringn2 ring3 ring2 tail vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xringp3 ring4 ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xringn3 ring4 ring3 tail vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xringp4 ring5 ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xringn4 ring5 ring4 tail vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xringp5 ring1 ring5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xringn5 ring1 ring5 tail vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* Every fingered device has fingers of 7 um or more, so that its finger width falls in the same
+* model bin as its total width. Ratios are set by finger counts and by resistor widths.
 
-* injector and current sink
-Xinjector tail gate source vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ short for gain at 3.2 GHz, about 8 fF at the gate
-Xsink source mirror vss vss sky130_fd_pr__nfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long and wide, stays saturated while the source node rises under injection
-Xbypass source vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, grounds the injector source at 3.2 GHz
-Xcouple inj gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, passes about 0.9 of the tank swing to the gate
-Xgateres bias gate vss sky130_fd_pr__res_high_po_0p35 l=120 $ about 120 kOhm, corner near 16 MHz with the coupling cap
+* run the five-stage ring on the shared tail
+Xringp1 ring2 ring1 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ self-loaded, 640 MHz at code 8 with about 1 V across the ring
+Xringn1 ring2 ring1 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 0.4 of the pull-up, centred trip point at that supply
+Xringp2 ring3 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
+Xringn2 ring3 ring2 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+Xringp3 ring4 ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
+Xringn3 ring4 ring3 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+Xringp4 ring5 ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
+Xringn4 ring5 ring4 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+Xringp5 ring1 ring5 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
+Xringn5 ring1 ring5 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
 
-* reference and bias DAC
+* inject the tank into the tail current
+Xinjector tail gate source vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ low Vt and wide, so it stays saturated with the 0.3 V it gets at ss
+Xbypass source vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, grounds the injector source at 3.2 GHz
+Xcouple inj gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, passes about 0.9 of the tank swing to the gate
+Xgateres bias gate vss sky130_fd_pr__res_high_po_0p35 l=3 $ about 3.7 kOhm, corner near 80 MHz, gate settles in about 2 ns
+
+* take the reference and filter it
+* The 10 MOhm and 34 pF put a pole near 500 Hz between hogard_bias and the ring's current, so the
+* bias noise is filtered before it sets the ring's speed. Nothing on pquiet moves with the ring or the code.
+Xref ib_ilfd ib_ilfd ref_deg vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 2 units of 10 uA, low Vt keeps ib_ilfd above 0.6 V at ss
+Xref_r vdd ref_deg vss sky130_fd_pr__res_high_po_0p69 l=30 $ about 0.3 V of degeneration at 20 uA
+Xfilter ib_ilfd pquiet vss sky130_fd_pr__res_xhigh_po_0p35 l=1750 $ about 10 MOhm
+Xcap vdd pquiet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=10 nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ about 34 pF, inverted at the gate's 1 V below vdd
+
+* copy the reference into the nMOS mirror
+Xcopy bias pquiet copy_deg vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=56.84 as=56.84 pd=406.2 ps=406.2 $ 48 units, 480 uA, twice the tail so its noise counts half
+Xcopy_r vdd copy_deg vss sky130_fd_pr__res_high_po_5p73 l=10 $ 1/24 of Xref_r
+Xshift bias mirror vss sky130_fd_pr__res_high_po_1p41 l=0.5 $ lifts the injector gate about 0.19 V above the mirror, so the injector stays saturated
+Xdiode mirror mirror diode_deg vss sky130_fd_pr__nfet_01v8 w=512 l=1 nf=64 ad=75.4 as=75.4 pd=538.8 ps=538.8 $ 64 units of 7.5 uA
+Xdiode_r diode_deg vss vss sky130_fd_pr__res_high_po_5p73 l=7.7 $ about 0.27 V at ss, degeneration cuts the mirror's flicker noise
+
+* bypass the filter for 10 to 15 us after the bias starts
+* The timer charges from a copy of the reference, so it starts with hogard_bias, and the inverter
+* chain resets it once ib_ilfd has risen towards vdd with the bias off.
+Xfast ib_ilfd start pquiet vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tracks the bias within a fraction of a microsecond
+Xtimer timer ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 uA
+Xtimer_cap vss timer vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61 $ about 7 pF
+Xstartp start timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic only
+Xstartn start timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xidlep running ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trips at 1.01 to 1.04 V, above ib_ilfd's 0.64 to 0.91 V while the bias runs
+Xidlen running ib_ilfd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+Xstopp stopped running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic only
+Xstopn stopped running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xreset timer stopped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* invert the code bits
 * Code 0 is the fastest, because a low bit turns its branch on.
-* Every mirror pMOS is the same 2.5/1.25 unit, repeated rather than fingered, because the kit picks
-* its model bin by total width and nf>1 devices land in the wrong bin.
-Xref0 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 8 units carry the 20 uA reference, 2.5 uA each
-Xref1 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xref2 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xref3 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xref4 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xref5 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xref6 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xref7 ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase0 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 24 units always on, set the slowest code
-Xbase1 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase2 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase3 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase4 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase5 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase6 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase7 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase8 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase9 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase10 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase11 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase12 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase13 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase14 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase15 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase16 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase17 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase18 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase19 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase20 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase21 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase22 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbase23 bias ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit0_0 branch0 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ bit 0, 1 unit
-Xswitch0 bias ilfd0 branch0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, it carries at most 20 uA
-Xunit1_0 branch1 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ bit 1, 2 units
-Xunit1_1 branch1 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xswitch1 bias ilfd1 branch1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xunit2_0 branch2 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ bit 2, 4 units
-Xunit2_1 branch2 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit2_2 branch2 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit2_3 branch2 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xswitch2 bias ilfd2 branch2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xunit3_0 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ bit 3, 8 units
-Xunit3_1 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit3_2 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit3_3 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit3_4 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit3_5 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit3_6 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xunit3_7 branch3 ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xswitch3 bias ilfd3 branch3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xshift bias mirror vss sky130_fd_pr__res_high_po_1p41 l=23.5 $ about 5.7 kOhm, puts the injector source near 0.3 V at code 8
-Xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as the sink
+Xcodep0 on0 ilfd0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic only
+Xcoden0 on0 ilfd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xcodep1 on1 ilfd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcoden1 on1 ilfd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcodep2 on2 ilfd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcoden2 on2 ilfd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcodep3 on3 ilfd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcoden3 on3 ilfd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output buffer
-Xcouplebuf ring1 bufin sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 14 fF, the ring swings between 0.7 V and vdd
-Xselfbias buf bufin vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kOhm, holds the first inverter at its trip point
-Xbuf1p buf bufin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, under 3 fF on ring1
-Xbuf1n buf bufin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xbuf2p ilfd_out buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the div4 clock input, about 10 fF
-Xbuf2n ilfd_out buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink the tail current in 24 base units and 15 switched units
+* A branch that is off is steered to vdd rather than cut, so its unit stays saturated and its gate
+* charge does not kick the mirror at a code change.
+Xbase source mirror base_deg vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=29 as=29 pd=207.2 ps=207.2 $ 24 units, sets the slowest code
+Xbase_r base_deg vss vss sky130_fd_pr__res_high_po_5p73 l=21.9 $ 1/24 of a unit resistor
+Xbit0 branch0 mirror bit0_deg vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit
+Xbit0_r bit0_deg vss vss sky130_fd_pr__res_high_po_0p35 l=33 $ unit resistor, about 32 kOhm
+Xswitch0 branch0 on0 source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 7.5 uA
+Xdump0 branch0 ilfd0 vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as Xswitch0
+Xbit1 branch1 mirror bit1_deg vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 2 units
+Xbit1_r bit1_deg vss vss sky130_fd_pr__res_high_po_0p69 l=32.4 $ twice the width of the unit resistor
+Xswitch1 branch1 on1 source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump1 branch1 ilfd1 vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbit2 branch2 mirror bit2_deg vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ 4 units
+Xbit2_r bit2_deg vss vss sky130_fd_pr__res_high_po_1p41 l=33.1
+Xswitch2 branch2 on2 source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump2 branch2 ilfd2 vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbit3 branch3 mirror bit3_deg vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ 8 units
+Xbit3_r bit3_deg vss vss sky130_fd_pr__res_high_po_2p85 l=33.4
+Xswitch3 branch3 on3 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdump3 branch3 ilfd3 vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* buffer the ring to full swing
+Xcouplebuf ring1 bufin sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ about 38 fF, several times the first gate so the edge at buf stays steep
+Xselfbias buf bufin vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 47 kOhm, holds the first inverter at its trip point
+Xbuf1p buf bufin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast edge at buf, no larger because its load on ring1 narrows the lock range
+Xbuf1n buf bufin vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbuf2p ilfd_out buf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the div4 clock inputs, about 15 fF
+Xbuf2n ilfd_out buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends hogard_ilfd
