@@ -34,6 +34,9 @@ GRID_PER_CYCLE = 64
 GRID_CYCLES = 2
 HARMONICS = 4
 
+# Phases that crowd together leave the fit ill-conditioned long before it loses rank.
+FIT_CONDITION = 10
+
 # output buffer paths to the rising clk_out edge, kept in the kick run
 BUFFER_P = ("xbuffer.gate_p", "xbuffer.first_p", "xbuffer.second_p", "xbuffer.third_p", "clk_out")
 BUFFER_N = ("xbuffer.gate_n", "xbuffer.first_n", "xbuffer.second_n", "xbuffer.third_n", "xbuffer.clk_twin")
@@ -335,8 +338,8 @@ def fourier_fit(theta, values, harmonics=HARMONICS):
     if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(values))):
         raise NoiseError("the samples hold NaN or infinite values")
     design = fourier_basis(theta, harmonics)
-    coefficients, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
-    if rank < design.shape[1]:
+    coefficients, _, rank, singular = np.linalg.lstsq(design, values, rcond=None)
+    if rank < design.shape[1] or singular[0] > FIT_CONDITION * singular[-1]:
         raise NoiseError("the samples do not spread over the cycle")
     return coefficients
 
@@ -1090,6 +1093,8 @@ RING_STEPS_PER_CYCLE = 100
 RING_PHASES = 24
 RING_FINE_CYCLES = 6
 RING_AGREE = 0.5e6
+RING_START = ("* kick the ring, whose DC point is metastable\n"
+              ".ic v(xilfd.ring1)=0 v(xilfd.ring2)={vdd:.4f} v(xilfd.ring3)=0 v(xilfd.ring4)={vdd:.4f} v(xilfd.ring5)=0")
 FB_CHAIN = ("xilfd.bufin", "xilfd.buf", "ilfd_out", "xdiv4.retime3", "clk_fb")
 RING_DEVICE = re.compile(r"\.xilfd\.xring([pn])(\d)\.")
 
@@ -1130,9 +1135,7 @@ def ring_kick_deck(includes, vdd, operating, period):
              f"{width:g} {width:g} {width:g} 1)" for index, start in enumerate(starts)]
     stop = starts[-1] + (RING_KICK_SETTLE_CYCLES + RING_KICK_FIT_CYCLES + 2) * period
     step = period / RING_STEPS_PER_CYCLE
-    extra = "\n".join(kicks) + (f"\n* kick the ring, whose DC point is metastable\n"
-                                f".ic v(xilfd.ring1)=0 v(xilfd.ring2)={vdd:.4f} v(xilfd.ring3)=0 "
-                                f"v(xilfd.ring4)={vdd:.4f} v(xilfd.ring5)=0")
+    extra = "\n".join(kicks) + "\n" + RING_START.format(vdd=vdd)
     deck = transient_deck("hogard_ilfd ring kick run", includes, circuit, step, stop, extra,
                           saved=" ".join(f"v({node})" for node in RING_NODES))
     return deck, starts + 1.5 * width, stop
@@ -1157,7 +1160,16 @@ def ring_signs(device, theta, h_ring, spread):
 def ilfd_sources(folder, includes, vdd, operating):
     """Open-loop phase noise of the free-running ring at its output, and the feedback edge's timing."""
     nominal = ILFD_RATIO / (RATIO * operating["f_ref"])
-    deck, centres, stop = ring_kick_deck(includes, vdd, operating, nominal)
+
+    # space the kicks by the ring's own period, since a few % off the nominal one puts them at two phases
+    circuit = ilfd_circuit(vdd, operating)
+    run_deck(transient_deck("hogard_ilfd free-running period", includes, circuit, nominal / RING_STEPS_PER_CYCLE,
+                            RING_SETTLE, RING_START.format(vdd=vdd), saved=f"v({RING_NODES[0]})"), folder, "ring_period")
+    wave = read_transient(folder / "tran.raw")
+    low, high = node_levels(wave, RING_NODES[0], RING_SETTLE / 2)
+    free = settled_period(wave["time"], wave[f"v({RING_NODES[0]})"] - (low + high) / 2, RING_SETTLE,
+                          window=6 * nominal, agree=RING_AGREE)
+    deck, centres, stop = ring_kick_deck(includes, vdd, operating, free)
     run_deck(deck, folder, "ring_kicks")
     wave = read_transient(folder / "tran.raw")
     t = wave["time"]
@@ -1174,7 +1186,6 @@ def ilfd_sources(folder, includes, vdd, operating):
     isf = fourier_fit(theta, per_charge)
 
     # run a few cycles finely from the last state, for the states and the feedback edge
-    circuit = ilfd_circuit(vdd, operating)
     run_deck(transient_deck("hogard_ilfd and hogard_div4 fine run", includes, circuit, EDGE_STEP,
                             RING_FINE_CYCLES * period, initial_conditions(circuit, read_nodes(folder / "final.txt")[1]),
                             output="fine.raw"), folder, "ring_fine")

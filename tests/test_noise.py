@@ -185,6 +185,18 @@ def test_fourier_fit_rejects_few_or_garbled_samples():
         noise.fourier_fit(np.linspace(0, 6, 12), np.append(np.ones(11), np.nan))
 
 
+def test_fourier_fit_rejects_kicks_at_two_phases():
+    print("fitting kicks that a ring 2.7 % slower than nominal puts near two phases")
+    spacing = 4.618 / 1.027
+    theta = 2 * np.pi * ((spacing * np.arange(20)) % 1)
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(theta, np.cos(theta))
+
+    # the same kicks spaced by the ring's own period spread over the cycle
+    theta = 2 * np.pi * ((4.618 * np.arange(20)) % 1)
+    assert noise.fourier_fit(theta, np.cos(theta))[1] == pytest.approx(1.0)
+
+
 def test_cycle_mean_takes_uneven_phases():
     print("averaging cos^2 over unevenly spaced phases")
     theta = np.sort(np.random.default_rng(5).uniform(0, 2 * np.pi, 400))
