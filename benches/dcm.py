@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Duty-cycle monitor bench."""
+"""Duty-cycle monitor bench"""
 
 import os
 import sys
@@ -7,65 +7,59 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hogard import measure, ngspice  # noqa: E402
+import numpy as np  # noqa: E402
 
-# Three monitors run side by side, one for each input duty cycle.
-# The VCO and buffer are not yet in this bench. Each monitor is driven instead by a pulse
-# source through two kit inverters into the 30 fF ADC pin, which gives a real source
-# impedance and edges of 40 to 45 ps (10 to 90 %).
+from hogard import corners, duty, measure, ngspice  # noqa: E402
+
 DUTIES = (45, 50, 55)
-PERIOD = 312.5e-12
-EDGE = 30e-12
-# Pulse high times that land each pin duty near its target, from the drive alone at each corner
-HIGH_TIME = {
-    "tt": {45: 103.3e-12, 50: 117.2e-12, 55: 131.2e-12},
-    "ss": {45: 112.3e-12, 50: 123.1e-12, 55: 133.8e-12},
-    "ff": {45: 105.6e-12, 50: 121.0e-12, 55: 136.2e-12},
+V_MID = 0.47
+OUTPUT_MHZ = (3120.0, 3280.0)
+
+# Band nearest 3.2 GHz at V_mid with three buffers on the tank
+BAND = {"tt": 4, "ss": 6, "ff": 1}
+
+# Bench-only offset currents into each buffer's gate_p, drawn from its gate_n, in uA.
+# They shift the two self-biased gates apart and so move the pin duty to 45, 50 and 55 %.
+OFFSET_UA = {
+    "tt": {45: -5.4, 50: 0.6, 55: 6.6},
+    "ss": {45: -3.46, 50: 0.0, 55: 3.52},
+    "ff": {45: -6.54, 50: 1.13, 55: 8.7},
 }
 
-# The pin run resolves 3.2 GHz and measures the pin. The search run then holds each pin at its
-# measured average. The divider and filter are linear, so the mean at the comparator is the same,
-# and the 3.2 GHz ripple that it drops is printed from the pin run. This keeps the 80 MHz search
-# out of a 6.25 ps timestep, which would cost about 20 CPU minutes.
-PIN_START = 1.5e-9
-PIN_STOP = 6e-9
-RIPPLE_WINDOW = (5.5e-9, 5.5e-9 + PERIOD)
+# The pin run resolves 3.2 GHz and reads each pin over two late windows that must agree
+PIN_STEP = 6.25e-12
+PIN_STOP = 16e-9
+PIN_WINDOWS = (13.5e-9, 16e-9)
+DUTY_TOLERANCE = 0.0005
+MEAN_TOLERANCE = 0.0005
 
-CLOCK_PERIOD = 12.5e-9
-SLOT = 2 * CLOCK_PERIOD
+# Search timing as the logic runs it: dcm_clk toggles on every clk_half edge, each tap holds for
+# eight clk_half cycles, and the decision of the comparator edge in cycle 5 is kept
+HALF_PERIOD = 12.5e-9
+SLOT = 8 * HALF_PERIOD
+KEPT_CYCLE = 5
 BITS = 6
-SETTLE = 50e-9
-SEARCH_STARTS = (SETTLE, SETTLE + (BITS + 1) * SLOT)
-STOP = SEARCH_STARTS[1] + BITS * SLOT + 1e-9
-
-# Divider nodes as fractions of the pin average (upper section 51k of 249k)
-PRESET = {"upper_mid": 0.898, "average": 0.5, "lower_mid": 0.102, "filtered": 0.5}
-TAP_MIDDLE = 20
-
-
-def pin_figures(time, voltage, level, start, stop):
-    """Duty at the half-supply crossing and mean voltage, both over whole periods."""
-    duty = measure.duty_cycle(time, voltage, level, start, stop)
-    mean = measure.period_mean(time, voltage, level, start, stop)
-    return duty, mean
+WARM_TAP = 20
+SEARCH_STARTS = (HALF_PERIOD, HALF_PERIOD + BITS * SLOT)
+STOP = SEARCH_STARTS[1] + (BITS - 1) * SLOT + (KEPT_CYCLE + 2) * HALF_PERIOD
+SEARCH_STEP = 6.25e-9
 
 
 def simulate(folder, name, text):
     return ngspice.measured(ngspice.run(text, folder, name))
 
 
-def header_lines(header, netlist, title):
-    return [title, f".include {header}", f".include {netlist}", "", ".options method=trap",
-            "vdd vdd 0 {vdd}", "venable enable_source 0 {vdd}"]
+def header_lines(header, netlist, title, options):
+    return [title, f".include {header}", f".include {netlist}", "", f".options {options}", "vdd vdd 0 {vdd}"]
 
 
-def monitor_lines(duty, clk_node, chop_node, taps):
-    m = f"d{duty}"
+def monitor_lines(duty_pct, clk_node, chop_node, clock_node, taps):
+    m = f"d{duty_pct}"
     tap_nodes = " ".join(taps)
     return [
         f"ren_{m} enable_source en_{m} 300",
         f"rchop_{m} {chop_node} chop_{m} 300",
-        f"rclk_{m} clock_source dcm_clk_{m} 300",
+        f"rclk_{m} {clock_node} dcm_clk_{m} 300",
         f"vsupply_{m} vdd_{m} 0 {{vdd}}",
         f"xdcm_{m} vdd_{m} 0 en_{m} {clk_node} {tap_nodes} chop_{m} dcm_clk_{m} out_{m} hogard_dcm",
         f"cout_{m} out_{m} 0 10f",
@@ -73,117 +67,154 @@ def monitor_lines(duty, clk_node, chop_node, taps):
 
 
 def clock_source():
-    return f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 2:.6g} 50p 50p {CLOCK_PERIOD / 2 - 50e-12:.6g} {CLOCK_PERIOD:.6g})"
+    return (f"vclock clock_source 0 pulse(0 {{vdd}} {SEARCH_STARTS[0] + HALF_PERIOD:.6g} 50p 50p "
+            f"{HALF_PERIOD - 50e-12:.6g} {2 * HALF_PERIOD:.6g})")
 
 
-def preset_line(averages):
-    presets = []
-    for duty, average in averages.items():
-        for node, fraction in PRESET.items():
-            presets.append(f"v(xdcm_d{duty}.{node})={fraction * average:.5f}")
-    return ".ic " + " ".join(presets)
+def pin_deck(header, netlist, vdd, folder, band, offsets, q):
+    lines = header_lines(header, netlist, "* hogard_dcm pins from the VCO and three buffers", "method=trap")
 
+    # Bias the VCO as in the synthesizer, with the pump's and the ILFD's input diodes on their lines
+    lines += [
+        "ven en 0 {vdd}",
+        "vsel0 vsel0 0 0",
+        "vsel1 vsel1 0 {vdd}",
+        "vsel2 vsel2 0 0",
+        "xbias vdd 0 en vsel0 vsel1 vsel2 ib_vco ib_ilfd ib_cp vtap vlo2 vhi2 hogard_bias",
+        "xpump_in ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22",
+        "xilfd_in ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.25 nf=8 ad=2.9 as=3.625 pd=23.16 ps=28.95",
+        "cwire_ib_vco ib_vco 0 4f",
+        "cwire_ib_ilfd ib_ilfd 0 4f",
+        "cwire_ib_cp ib_cp 0 4f",
+    ]
 
-def pin_deck(header, netlist, vdd, folder, high_time):
-    lines = header_lines(header, netlist, "* hogard_dcm pins at 3.2 GHz")
-    lines += [clock_source(), "vchop chop_source 0 0"]
-    for bit in range(BITS):
-        level = "{vdd}" if TAP_MIDDLE >> bit & 1 else "0"
-        lines.append(f"vtap{bit} tap_source{bit} 0 {level}")
-    for duty in DUTIES:
-        m = f"d{duty}"
+    # Hold vctrl at V_mid, as the locked loop does
+    lines.append(f"vctl vctrl 0 {V_MID * vdd:.4f}")
+    for bit in range(3):
+        lines.append(f"vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.4f}")
+    lines += [
+        "xvco vdd 0 vctrl band0 band1 band2 ib_vco coil_p coil_n 0 hogard_vco",
+        f"xcoil coil_p coil_n 0 0 hogard_coil q={q:g}",
+        "cwire_coil_p coil_p 0 10f",
+        "cwire_coil_n coil_n 0 10f",
+        "cwire_vctrl vctrl 0 5f",
+        "ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1) $ start-up kick, a noiseless tank never starts",
+    ]
+
+    # Drive three buffers straight from the tank, each into its pin
+    # The synthesizer's tank carries one buffer, the ILFD and the divide-by-32. Here the other two
+    # buffers take the place of the ILFD and the divide-by-32, so that every buffer sees the real
+    # tank. The tank then runs about 6 MHz lower and swings 4 % less than with its synthesizer loads
+    # at tt, and the run prints its frequency and swing.
+    # Each pin carries the enabled monitor's input, its 51 kOhm first section as in the cell and then
+    # the other 449 kOhm, because the three real monitors would make this run three times longer.
+    for duty_pct in DUTIES:
+        m = f"d{duty_pct}"
         lines += [
-            f"* Drive at {duty} %",
-            f"vpulse_{m} source_{m} 0 pulse(0 {{vdd}} 0 {EDGE:.3g} {EDGE:.3g} {high_time[duty]:.6g} {PERIOD:.6g})",
-            f"xdrive1p_{m} middle_{m} source_{m} vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-            f"xdrive1n_{m} middle_{m} source_{m} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xdrive2p_{m} clk_{m} middle_{m} vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58",
-            f"xdrive2n_{m} clk_{m} middle_{m} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-            f"cadc_{m} clk_{m} 0 30f",
+            f"* Buffer at {duty_pct} %",
+            f"xbuffer_{m} vdd 0 coil_p coil_n clk_{m} hogard_buffer",
+            f"ioffset_{m} xbuffer_{m}.gate_n xbuffer_{m}.gate_p {offsets[duty_pct] * 1e-6:.4g} $ bench-only offset",
+            f"cadc_{m} clk_{m} 0 30f $ ADC clock pin",
+            f"cwire_clk_{m} clk_{m} 0 8f",
+            f"xmonitor_{m} clk_{m} monitor_{m} 0 sky130_fd_pr__res_high_po w=0.35 l=50",
+            f"xmonitor_rest_{m} monitor_{m} 0 0 sky130_fd_pr__res_high_po w=0.69 l=947",
         ]
-        taps = []
-        for bit in range(BITS):
-            lines.append(f"rtap{bit}_{m} tap_source{bit} tap{bit}_{m} 300")
-            taps.append(f"tap{bit}_{m}")
-        lines += monitor_lines(duty, f"clk_{m}", "chop_source", taps)
-    lines.append(preset_line({duty: duty / 100 * vdd for duty in DUTIES}))
 
-    saved = " ".join(f"v(clk_d{duty})" for duty in DUTIES)
-    lines += [".control", "set num_threads=1", f"tran 5p {PIN_STOP:.6g} 0 6.25p"]
-    for duty in DUTIES:
-        start, stop = RIPPLE_WINDOW
-        lines.append(f"meas tran ripple_d{duty} pp v(xdcm_d{duty}.average) from={start:.6g} to={stop:.6g}")
-        lines.append(f"meas tran ripple_filtered_d{duty} pp v(xdcm_d{duty}.filtered) from={start:.6g} to={stop:.6g}")
-    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {folder}/dcm_pins.txt {saved}",
-              "rusage time", ".endc", ".end"]
+    saved = ["v(coil_p)", "v(coil_n)"] + [f"v(clk_d{duty_pct})" for duty_pct in DUTIES]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saved),
+        f"tran 5p {PIN_STOP:.6g} 0 {PIN_STEP:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {folder}/dcm_pins.txt {' '.join(saved)}",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
 def slot_times(search, bit):
-    """Start and end of the trial slot of one bit, MSB first."""
+    """Start and end of the slot in which one bit is tried, MSB first."""
     start = SEARCH_STARTS[search] + (BITS - 1 - bit) * SLOT
     return start, start + SLOT
 
 
+def kept_edge(search, bit):
+    return slot_times(search, bit)[0] + KEPT_CYCLE * HALF_PERIOD
+
+
 def decision_grid():
-    """Breakpoints every 20 ps for 0.4 ns after each comparator edge whose decision is held."""
-    edges = sorted(slot_times(search, bit)[1] - CLOCK_PERIOD / 2 for search in range(2) for bit in range(BITS))
-    points = [f"{edge + step * 20e-12:.8g} {0.001 * (step % 2):g}" for edge in edges for step in range(21)]
+    """Breakpoints every 50 ps for 0.4 ns after each comparator edge whose decision is kept."""
+    edges = sorted(kept_edge(search, bit) for search in range(2) for bit in range(BITS))
+    points = [f"{edge + step * 50e-12:.8g} {0.001 * (step % 2):g}" for edge in edges for step in range(9)]
     rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     return ["vgrid grid 0 pwl(" + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ )"]
 
 
 def search_deck(header, netlist, vdd, averages):
-    lines = header_lines(header, netlist, "* hogard_dcm chopped tap searches")
+    # Hold each pin at its measured mean. Only the kit's linear resistors and capacitors and the
+    # divider's foot switch lie between the pin and the comparator, so the mean there is unchanged.
+    # The 3.2 GHz ripple that this drops is far below a tap (0.003 % of vdd at the comparator at tt),
+    # and the operating point starts each filter at its final value.
+    # KLU halves the matrix time here. reltol stays at its default, because 3e-3 flipped a kept
+    # decision against a run with 250 ps steps.
+    lines = header_lines(header, netlist, "* hogard_dcm chopped tap searches", "method=trap klu")
     lines += [
         ".model sample_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e12)",
-        clock_source(),
-        f"vchop chop_source 0 pulse(0 {{vdd}} {SEARCH_STARTS[1] - SLOT / 2:.6g} 100p 100p 1 2)",
+        "venable enable_source 0 {vdd}",
+        f"vchop chop_source 0 pulse(0 {{vdd}} {SEARCH_STARTS[1]:.6g} 100p 100p 1 2)",
     ]
+    lines.append(clock_source())
 
-    # Force short steps through each held decision, because a 250 ps step can pass over
+    # Force short steps through each kept decision, because a long step can pass over
     # the latch regeneration and return the wrong sign
     lines += decision_grid()
 
-    # Time the searches, MSB first, in 1 V logic
+    # Time the searches in 1 V logic, with the warm-up tap before them
+    lines.append(f"vwarm warm 0 pulse(1 0 {SEARCH_STARTS[0]:.6g} 50p 50p 1 2)")
     for search in range(2):
         for bit in range(BITS):
             start, stop = slot_times(search, bit)
             until = SEARCH_STARTS[1] if search == 0 else STOP
-            sample = stop - 4.5e-9
+            sample = kept_edge(search, bit) + HALF_PERIOD
             lines += [
                 f"vtrial{search}_{bit} trial{search}_{bit} 0 pulse(0 1 {start:.6g} 50p 50p {SLOT - 50e-12:.6g} 1)",
-                f"vkeep{search}_{bit} keep{search}_{bit} 0 pulse(0 1 {stop:.6g} 50p 50p {until - stop - 50e-12:.6g} 1)",
-                f"vsample{search}_{bit} sample{search}_{bit} 0 pulse(0 1 {sample:.6g} 50p 50p 3n 1)",
+                f"vkeep{search}_{bit} keep{search}_{bit} 0 pulse(0 1 {stop:.6g} 50p 50p {max(until - stop - 50e-12, 50e-12):.6g} 1)",
+                f"vsample{search}_{bit} sample{search}_{bit} 0 pulse(0 1 {sample:.6g} 50p 50p {HALF_PERIOD - 100e-12:.6g} 1)",
             ]
 
-    for duty in DUTIES:
-        m = f"d{duty}"
-        lines += [f"* Monitor at {duty} %", f"vpin_{m} pin_{m} 0 {averages[duty]:.6f}"]
+    for duty_pct in DUTIES:
+        m = f"d{duty_pct}"
+        lines += [f"* Monitor at {duty_pct} %", f"vpin_{m} pin_{m} 0 {averages[duty_pct]:.6f}"]
 
-        # Set each bit from its trial slot and its held decision
+        # Set each bit from its trial slot and its kept decision
         taps = []
         for bit in range(BITS):
             terms = " + ".join(f"v(trial{s}_{bit}) + v(keep{s}_{bit})*v(hold{s}_{bit}_{m})/{{vdd}}" for s in range(2))
+            if WARM_TAP >> bit & 1:
+                terms += " + v(warm)"
             lines += [f"bbit{bit}_{m} bit_source{bit}_{m} 0 v = {{vdd}}*min(1, {terms})",
                       f"rbit{bit}_{m} bit_source{bit}_{m} tap{bit}_{m} 300"]
             taps.append(f"tap{bit}_{m}")
 
-        # Hold dcm_out after the second comparator edge of each slot
+        # Hold dcm_out while the comparator is in reset after each kept decision, as the logic's
+        # synchroniser samples it. The sample edges share the clock's breakpoints to save time steps.
         for search in range(2):
             for bit in range(BITS):
                 hold = f"hold{search}_{bit}_{m}"
                 lines += [f"ssample{search}_{bit}_{m} out_{m} {hold} sample{search}_{bit} 0 sample_switch",
                           f"chold{search}_{bit}_{m} {hold} 0 5f"]
-        lines += monitor_lines(duty, f"pin_{m}", "chop_source", taps)
-    lines.append(preset_line(averages))
+        lines += monitor_lines(duty_pct, f"pin_{m}", "chop_source", "clock_source", taps)
 
-    lines += [".control", "set num_threads=1", f"tran 50p {STOP:.6g} 0 250p"]
-    for duty in DUTIES:
+    lines += [".control", "set num_threads=1", f"tran 50p {STOP:.6g} 0 {SEARCH_STEP:.6g}"]
+    for duty_pct in DUTIES:
         for search in range(2):
             for bit in range(BITS):
-                lines.append(f"meas tran hold{search}_{bit}_d{duty} find v(hold{search}_{bit}_d{duty}) at={STOP:.6g}")
-        lines.append(f"meas tran supply_d{duty} avg i(vsupply_d{duty}) from={SEARCH_STARTS[0]:.6g} to={STOP:.6g}")
+                lines.append(f"meas tran hold{search}_{bit}_d{duty_pct} find v(hold{search}_{bit}_d{duty_pct}) at={STOP:.6g}")
+        lines.append(f"meas tran supply_d{duty_pct} avg i(vsupply_d{duty_pct}) from={SEARCH_STARTS[0]:.6g} to={STOP:.6g}")
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -192,39 +223,57 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = ngspice.bench_folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    band = BAND[process]
+    offsets = OFFSET_UA[process]
+    q = corners.coil_q(process)
 
     # Measure the pins at 3.2 GHz
-    print(f"dcm: {corner}, vdd {vdd} V, pins at 3.2 GHz", flush=True)
-    high_time = HIGH_TIME.get(os.environ.get("SIGNOFF_PROCESS", corner), HIGH_TIME["tt"])
-    measured = simulate(folder, "dcm_pins", pin_deck(header, netlist, vdd, folder, high_time))
+    print(f"dcm: {corner}, vdd {vdd} V, band {band}, coil Q {q:g}, pins from the VCO and buffers", flush=True)
+    ngspice.run(pin_deck(header, netlist, vdd, folder, band, offsets, q), folder, "dcm_pins")
     print(f"dcm: pin run done at {ngspice.cpu_seconds():.0f} CPU seconds", flush=True)
     pins = ngspice.read_table(folder / "dcm_pins.txt")
-    duties, averages = {}, {}
-    for duty in DUTIES:
-        duties[duty], averages[duty] = pin_figures(pins["time"], pins[f"v(clk_d{duty})"], vdd / 2, PIN_START, PIN_STOP)
-        ripple = 100 * measured[f"ripple_d{duty}"] / vdd
-        ripple_filtered = 100 * measured[f"ripple_filtered_d{duty}"] / vdd
-        print(f"dcm: pin {100 * duties[duty]:.3f} %, mean {averages[duty]:.4f} V, "
-              f"ripple {ripple:.4f} % of vdd at the first pole, {ripple_filtered:.4f} % at the comparator", flush=True)
+    time = pins["time"]
 
-    # Run both chopped searches
+    # Check that the tank runs in the output range
+    start, stop = PIN_WINDOWS
+    tank = pins["v(coil_p)"] - pins["v(coil_n)"]
+    hertz = measure.frequency(time, tank, 0.0, start, stop)
+    late = time >= start
+    swing = min(np.ptp(pins["v(coil_p)"][late]), np.ptp(pins["v(coil_n)"][late])) / 2
+    print(f"dcm: tank at {hertz / 1e6:.1f} MHz, swing {swing * 1e3:.0f} mV", flush=True)
+    if not OUTPUT_MHZ[0] <= hertz / 1e6 <= OUTPUT_MHZ[1]:
+        raise ngspice.SimulationError(f"the tank runs at {hertz / 1e6:.1f} MHz, outside "
+                                      f"{OUTPUT_MHZ[0]:.0f} to {OUTPUT_MHZ[1]:.0f} MHz")
+
+    # Read each pin from two late windows that must agree
+    duties, averages = {}, {}
+    for duty_pct in DUTIES:
+        try:
+            duties[duty_pct], averages[duty_pct], window_duties, _ = duty.settled_pin(
+                time, pins[f"v(clk_d{duty_pct})"], vdd / 2, start, stop, 2, DUTY_TOLERANCE,
+                MEAN_TOLERANCE * vdd)
+        except ValueError as error:
+            raise ngspice.SimulationError(f"pin at {duty_pct} %: {error}") from error
+        print(f"dcm: pin {100 * duties[duty_pct]:.3f} % (windows "
+              f"{' and '.join(f'{100 * value:.3f}' for value in window_duties)}), mean "
+              f"{averages[duty_pct]:.4f} V, mean less duty {100 * (averages[duty_pct] / vdd - duties[duty_pct]):+.3f} %",
+              flush=True)
+
+    # Run both chopped searches with each pin held at its mean, and compare
     print("dcm: searches with each pin held at its mean", flush=True)
     measured = simulate(folder, "dcm_search", search_deck(header, netlist, vdd, averages))
     print(f"dcm: search run done at {ngspice.cpu_seconds():.0f} CPU seconds", flush=True)
     errors = []
-    for duty in DUTIES:
-        codes = []
-        for search in range(2):
-            code = sum(1 << bit for bit in range(BITS) if measured[f"hold{search}_{bit}_d{duty}"] > vdd / 2)
-            codes.append(min(code, 40))
-
-        # Place each flip half a tap above the last tap below the average
-        reading = 40 + 0.25 * (codes[0] + codes[1] + 1)
-        error = reading - 100 * duties[duty]
-        offset_mv = (codes[1] - codes[0]) / 2 * 0.0025 * vdd * 1000
-        power_uw = -measured[f"supply_d{duty}"] * vdd * 1e6
+    for duty_pct in DUTIES:
+        codes = [duty.search_code([measured[f"hold{search}_{bit}_d{duty_pct}"] for bit in range(BITS)], vdd / 2)
+                 for search in range(2)]
+        reading = duty.reading_pct(codes)
+        error = reading - 100 * duties[duty_pct]
+        offset_mv = (codes[1] - codes[0]) / 2 * duty.TAP_PCT / 200 * vdd * 1000
+        power_uw = -measured[f"supply_d{duty_pct}"] * vdd * 1e6
         print(f"dcm: flip taps {codes[0]} and {codes[1]}, reading {reading:.2f} %, error {error:+.3f} %, "
               f"offset before chopping {offset_mv:+.1f} mV, supply {power_uw:.1f} uW", flush=True)
         errors.append(error)
@@ -235,4 +284,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ngspice.SimulationError, KeyError, ValueError) as error:
+        sys.exit(f"dcm bench failed: {error}")

@@ -22,7 +22,10 @@ Xfilter_cap2 filtered vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, second pol
 
 * Ladder taps at 20 to 30 % of vdd in 0.25 % steps, which is 40 to 60 % on the halved average
 * The string is 200k so that a tap step settles well inside one comparator clock.
-Xladder_top vdd tap40 vss sky130_fd_pr__res_high_po w=0.69 l=295.9 $ 280 units, 140k
+* The whole ladder sits 0.15 % of vdd low, which is 0.3 % of duty. The buffer's clk_out averages
+* 0.27 to 0.44 % of vdd below its duty at half supply at the nominal corners, because its edges
+* approach the rails slowly. The shift puts each flip at the pin's duty rather than at its mean.
+Xladder_top vdd tap40 vss sky130_fd_pr__res_high_po w=0.69 l=296.54 $ 280.6 units, 140.3k
 Xladder39 tap40 tap39 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit 500 ohm, wide so the head stays near 23 % for tc tracking
 Xladder38 tap39 tap38 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit
 Xladder37 tap38 tap37 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit
@@ -63,7 +66,7 @@ Xladder3 tap4 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit
 Xladder2 tap3 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit
 Xladder1 tap2 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit
 Xladder0 tap1 tap0 vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ unit
-Xladder_bottom tap0 ladder_foot vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ 80 units, 40k
+Xladder_bottom tap0 ladder_foot vss sky130_fd_pr__res_high_po w=0.69 l=83.07 $ 79.4 units, 39.7k
 Xladder_off ladder_foot dcm_en vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5 times the divider foot, so both scales shift alike
 
 * Bit complements
