@@ -10,37 +10,65 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from hogard import measure, ngspice
+from hogard import chirp, corners, measure, ngspice, oscillator
 
 BANDS = range(8)
 WINDOW = (0.25, 0.69)
 V_MID = 0.47
 POINTS = np.linspace(WINDOW[0], WINDOW[1], 6)
 STEP = 6.25e-12
-SETTLE = 7e-9
-STOP = 13e-9
 CENTRE_MHZ = 3200.0
 OUTPUT_MHZ = (3120.0, 3280.0)
+
+# Each tuning point starts from its own operating point, and a 20 mA kick of 100 ps puts the tank
+# near its full swing at once. Two late windows must then agree within 1 MHz.
+RUN = 4.6e-9
+READ = 1.0e-9
+SETTLED_HZ = 1e6
+KICK = 20e-3
 
 # ILFD calibration and lock edges
 RATIO = 5
 TUNING_CODE = 8
-MAP_SEGMENT = 25e-9
-MAP_WINDOW = 6e-9
-HOLD = 20e-9
-CHIRP_RATE = 1e15
-LOCK_REACH = 0.09
-MARGIN_TARGET_MHZ = 20.0
+MAP_CODES = (0, 7, 15)
+MAP_RUN = 50e-9
+MAP_READ = 5e-9
+HOLD = 14e-9
+SLOW_RATE = 2e15
+FAST_RATE = 20e15
+SCOUT_RATE = 10e15
+FAR = 0.11
+SCOUT_LEAD_MHZ = 110.0
+SCOUT_SLACK_MHZ = 10.0
+LEAD_MHZ = 25.0
+SLACK_MHZ = 12.0
 
 # divide-by-32 chirp
 DIV32_RATIO = 32
 DIV32_AMPLITUDE = 0.35
 DIV32_HOLD = 5e-9
 DIV32_BELOW = 0.99
-DIV32_REACH = 2.5
-DIV32_RATE = 20e15
+DIV32_REACH = 2.4
+DIV32_FAR = 3.2
+DIV32_RATE = 45e15
 
-OPTIONS = ".options method=trap bypass=1"
+# Device bypass stays off. With bypass on, the varactors' charge leaked onto their AC-coupled gates
+# and band 3 drifted 20 MHz over 150 ns, and an ILFD lock edge moved by 19 MHz. A relative tolerance
+# of 3e-3 gave the same frequencies and lock edge as 1e-3 within 0.05 MHz and saves a quarter of the
+# time. The divide-by-32's dynamic nodes keep the default.
+OPTIONS = ".options method=trap reltol=3e-3"
+DIV32_OPTIONS = ".options method=trap"
+
+# settling runs (argument settling): long runs of three bands at V_lo, a control step through a
+# resistor of the loop filter's R3 (2 kOhm), and a start from the operating point at V_mid
+SETTLING_BANDS = (0, 3, 7)
+SETTLING_RUN = 300e-9
+SETTLING_READ = 2e-9
+STEP_BAND = 3
+STEP_LEVELS = (WINDOW[0], V_MID)
+STEP_AT = 40e-9
+STEP_RUN = 200e-9
+R3 = "sky130_fd_pr__res_high_po w=1 l=4.98"
 
 # The neighbours of the tank, wired as in the synthesizer top level, with its wire estimates.
 # The idle duty monitor is its measured 0.9 fF pin load, rounded up, rather than the cell.
@@ -83,7 +111,7 @@ vband0 band0 0 {band0:.4f}
 vband1 band1 0 {band1:.4f}
 vband2 band2 0 {band2:.4f}
 xvco vdd_vco 0 vctrl band0 band1 band2 ib_vco coil_p coil_n 0 hogard_vco
-xcoil coil_p coil_n 0 0 hogard_coil
+xcoil coil_p coil_n 0 0 hogard_coil q={q:g}
 
 * output buffer into the ADC pin and the idle duty monitor
 xbuffer vdd 0 coil_p coil_n clk_out hogard_buffer
@@ -101,7 +129,7 @@ cwire_vctrl vctrl 0 5f
 cwire_clk_out clk_out 0 8f
 
 * start-up kick, since a noiseless symmetric tank never starts
-ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1)
+ikick 0 coil_p pulse(0 {kick:g} 50p 20p 20p 100p 1)
 """
 
 BAND_DECK = """\
@@ -128,14 +156,13 @@ echo control_node_farad $&cctl
 BAND_POINT = """\
 reset
 alter vctl dc = {vctrl:.4f}
-tran {step:g} {stop:g} {settle:g} {step:g}
+tran {step:g} {stop:g} {start:g} {step:g}
 wrdata {name}_{index}.txt v(coil_p) v(coil_n) i(vvco)
 destroy all
 """
 
-# The code pins step through all 16 codes in one transient. Each code holds long enough for the
-# injector gate, which settles through 120 kOhm and its coupling capacitor (about 10 ns), to
-# come within 0.2 % of its final frequency.
+# The ring's frequency is close to linear in the code, so three codes from their own operating
+# points give the map. Its bias settles over some 40 ns after the ring starts.
 MAP_DECK = """\
 * hogard_ilfd free-running map
 {includes}
@@ -150,20 +177,28 @@ xvco_in ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step:g} {stop:g} 0 {step:g}
-wrdata {name}.txt v(ilfd_out)
+{points}
 .endc
 .end
 """
 
-# The drive holds its start frequency, then ramps, and its phase is exactly hogard.measure.chirp_cycles.
+MAP_POINT = """\
+reset
+{alters}
+tran {step:g} {stop:g} {start:g} {step:g}
+wrdata {name}_{code}.txt v(ilfd_out)
+destroy all
+"""
+
+# The drive holds its start frequency, ramps at a fast rate until the switch, then at a slow rate,
+# and its phase is exactly hogard.chirp.ramp_cycles.
 CHIRP_DECK = """\
 * {title}
 {includes}
 {options}
 
 {circuit}
-bdrive drive 0 v = {amplitude:.4f}*sin(2*pi*({start:.6e}*time + {half_rate:.6e}*pow(max(time - {hold:g}, 0), 2)))
+bdrive drive 0 v = {amplitude:.4f}*sin(2*pi*({start:.6e}*time + {half_fast:.6e}*pow(min(max(time - {hold:g}, 0), {fast_time:g}), 2) + {turn:.6e}*max(time - {switch:g}, 0) + {half_slow:.6e}*pow(max(time - {switch:g}, 0), 2)))
 rdrive drive {node} 100
 
 .control
@@ -189,9 +224,31 @@ clogic clk_mon 0 10f $ logic input, estimated
 """
 
 
+SETTLING_DECK = """\
+* hogard_vco {title}
+{includes}
+{options}
+
+{tank}
+{neighbours}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {name}.txt v(coil_p) v(coil_n) v(vctrl)
+.endc
+.end
+"""
+
+
+def code_levels(code, count, vdd):
+    return [vdd * ((code >> bit) & 1) for bit in range(count)]
+
+
 def code_sources(prefix, code, count, vdd):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1):.4f}"
-                     for bit in range(count))
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {level:.4f}"
+                     for bit, level in enumerate(code_levels(code, count, vdd)))
 
 
 def neighbours(vdd, inj="coil_p", ilfd_codes=None):
@@ -200,39 +257,56 @@ def neighbours(vdd, inj="coil_p", ilfd_codes=None):
     return NEIGHBOURS.format(vdd=vdd, inj=inj, ilfd_codes=ilfd_codes)
 
 
-def band_deck(band, vdd, name, includes):
-    points = "".join(BAND_POINT.format(vctrl=fraction * vdd, step=STEP, stop=STOP, settle=SETTLE,
+def tank(band, vdd, q, vctrl):
+    bits = {f"band{bit}": level for bit, level in enumerate(code_levels(band, 3, vdd))}
+    return TANK.format(vdd=vdd, vmid=vctrl, q=q, kick=KICK, **bits)
+
+
+def settling_deck(title, band, vdd, q, name, includes, stop, levels=None):
+    """A long run at one control level, or a step between two levels through R3 at STEP_AT."""
+    if levels is None:
+        circuit = tank(band, vdd, q, WINDOW[0] * vdd)
+    else:
+        before, after, at = levels
+        source = (f"vctl control 0 pwl(0 {before:.4f} {at:g} {before:.4f} {at + 100e-12:g} {after:.4f})\n"
+                  f"xr3 control vctrl 0 {R3}")
+        circuit = tank(band, vdd, q, before).replace(f"vctl vctrl 0 dc {before:.4f} ac 1", source)
+    return SETTLING_DECK.format(title=title, includes=includes, options=OPTIONS, tank=circuit,
+                                neighbours=neighbours(vdd), step=STEP, stop=whole_steps(stop, STEP),
+                                name=name)
+
+
+def band_deck(band, vdd, q, name, includes):
+    points = "".join(BAND_POINT.format(vctrl=fraction * vdd, step=STEP, stop=RUN, start=RUN - 2 * READ,
                                        name=name, index=index)
                      for index, fraction in enumerate(POINTS))
-    bits = {f"band{bit}": vdd * ((band >> bit) & 1) for bit in range(3)}
-    tank = TANK.format(vdd=vdd, vmid=V_MID * vdd, **bits)
-    return BAND_DECK.format(band=band, includes=includes, options=OPTIONS, tank=tank,
+    return BAND_DECK.format(band=band, includes=includes, options=OPTIONS, tank=tank(band, vdd, q, V_MID * vdd),
                             neighbours=neighbours(vdd), points=points)
 
 
 def map_deck(vdd, name, includes):
-    # step the four code pins through 0 to 15 with 50 ps edges
-    pins = []
-    for bit in range(4):
-        points = ["0 0"]
-        level = 0.0
-        for code in range(1, 16):
-            new = vdd * ((code >> bit) & 1)
-            if new != level:
-                edge = code * MAP_SEGMENT
-                points += [f"{edge:g} {level:.4f}", f"{edge + 50e-12:g} {new:.4f}"]
-                level = new
-        pins.append(f"vilfd{bit} ilfd{bit} 0 pwl({' '.join(points)})")
-    return MAP_DECK.format(includes=includes, options=OPTIONS, step=STEP,
-                           stop=16 * MAP_SEGMENT, name=name,
-                           neighbours=neighbours(vdd, inj="inj", ilfd_codes="\n".join(pins)))
+    points = []
+    for code in MAP_CODES:
+        alters = "\n".join(f"alter vilfd{bit} dc = {level:.4f}"
+                           for bit, level in enumerate(code_levels(code, 4, vdd)))
+        points.append(MAP_POINT.format(alters=alters, step=STEP, stop=MAP_RUN, start=MAP_RUN - 2 * MAP_READ,
+                                       name=name, code=code))
+    return MAP_DECK.format(includes=includes, options=OPTIONS, points="".join(points),
+                           neighbours=neighbours(vdd, inj="inj"))
 
 
-def chirp_deck(title, circuit, node, output, amplitude, start, rate, hold, stop, step, name,
-               includes):
-    return CHIRP_DECK.format(title=title, includes=includes, options=OPTIONS, circuit=circuit,
-                             amplitude=amplitude, start=start, half_rate=0.5 * rate, hold=hold,
-                             node=node, output=output, step=step, stop=stop, name=name)
+def chirp_deck(title, circuit, node, output, amplitude, drive, stop, step, name, includes, options=OPTIONS):
+    start, hold, switch, fast_rate, slow_rate = drive
+    return CHIRP_DECK.format(title=title, includes=includes, options=options, circuit=circuit,
+                             amplitude=amplitude, start=start, hold=hold, switch=switch,
+                             fast_time=switch - hold, half_fast=0.5 * fast_rate,
+                             turn=fast_rate * (switch - hold), half_slow=0.5 * slow_rate,
+                             node=node, output=output, step=step, stop=whole_steps(stop, step), name=name)
+
+
+def whole_steps(stop, step):
+    # end on a whole number of steps, since a last step of a few yoctoseconds aborts the run
+    return step * np.ceil(stop / step - 1e-6)
 
 
 def control_capacitance(log, name):
@@ -246,11 +320,16 @@ def measure_point(path, vdd):
     wave = ngspice.read_table(path)
     time = wave["time"]
     positive, negative = wave["v(coil_p)"], wave["v(coil_n)"]
-    hertz = measure.frequency(time, positive - negative, 0.0, start=SETTLE)
-    swing = min(np.ptp(positive), np.ptp(negative)) / 2
+    early, late = oscillator.late_windows(RUN, READ)
+    try:
+        hertz = oscillator.settled_frequency(time, positive - negative, 0.0, early, late, SETTLED_HZ)
+    except oscillator.NotSettled as error:
+        raise oscillator.NotSettled(f"{path.name}: the tank has not settled, {error}") from None
+    inside = time >= late[0]
+    swing = min(np.ptp(positive[inside]), np.ptp(negative[inside])) / 2
     if swing < 0.05:
         raise ngspice.SimulationError(f"{path}: the tank swings only {swing * 1e3:.1f} mV")
-    power = measure.mean_power(time, -wave["i(vvco)"], vdd)
+    power = measure.mean_power(time, -wave["i(vvco)"], vdd, start=early[0])
     return hertz / 1e6, swing, power
 
 
@@ -274,41 +353,88 @@ def output_edges(path, node, vdd):
 
 
 def free_running_map(folder, includes, vdd):
-    ngspice.run(map_deck(vdd, "ilfd_map", includes), folder, "ilfd_map")
-    wave = ngspice.read_table(folder / "ilfd_map.txt")
-    free = []
-    for code in range(16):
-        end = (code + 1) * MAP_SEGMENT
-        free.append(measure.frequency(wave["time"], wave["v(ilfd_out)"], vdd / 2,
-                                      start=end - MAP_WINDOW, stop=end) / 1e6)
-    return np.array(free)
+    """Free-running frequency of the ring at every code in MHz, fitted through the mapped codes.
 
-
-def lock_edge(folder, includes, vdd, code, amplitude, start_mhz, direction, reach_mhz, name):
-    """Input frequency in MHz at the first slip of a chirp outward from start_mhz.
-
-    Returns None when the ILFD held lock to the end of the chirp.
+    The map only chooses codes a step of some 19 MHz apart, so the two windows of a code need agree
+    within 1 MHz at the ring itself.
     """
-    rate = direction * CHIRP_RATE
-    stop = HOLD + reach_mhz * 1e6 / CHIRP_RATE
+    ngspice.run(map_deck(vdd, "ilfd_map", includes), folder, "ilfd_map")
+    early, late = oscillator.late_windows(MAP_RUN, MAP_READ)
+    found = []
+    for code in MAP_CODES:
+        wave = ngspice.read_table(folder / f"ilfd_map_{code}.txt")
+        try:
+            hertz = oscillator.settled_frequency(wave["time"], wave["v(ilfd_out)"], vdd / 2, early, late,
+                                                 SETTLED_HZ)
+        except oscillator.NotSettled as error:
+            raise oscillator.NotSettled(f"ILFD code {code}: the ring has not settled, {error}") from None
+        found.append(hertz / 1e6)
+    print("ILFD free-running at codes " + ", ".join(f"{code}: {mhz:.1f}" for code, mhz in zip(MAP_CODES, found))
+          + " MHz", flush=True)
+    fit = np.polyfit(MAP_CODES, found, len(MAP_CODES) - 1)
+    return np.polyval(fit, np.arange(16))
+
+
+def lock_edge(folder, includes, vdd, code, amplitude, start_mhz, switch_mhz, stop_mhz, rates, name):
+    """Drive frequency in MHz at the first slip of a chirp from start_mhz, fast until switch_mhz and
+    slow on to stop_mhz, and whether the slip came on the slow ramp; None while lock holds."""
+    direction = np.sign(stop_mhz - start_mhz)
+    fast_rate, slow_rate = rates
+    switch = HOLD + abs(switch_mhz - start_mhz) * 1e6 / fast_rate
+    stop = switch + abs(stop_mhz - switch_mhz) * 1e6 / slow_rate
+    drive = (start_mhz * 1e6, HOLD, switch, direction * fast_rate, direction * slow_rate)
     circuit = ILFD_CIRCUIT.format(neighbours=neighbours(vdd, inj="inj",
                                                         ilfd_codes=code_sources("ilfd", code, 4, vdd)))
-    deck = chirp_deck(f"hogard_ilfd lock edge, code {code}", circuit, "inj", "ilfd_out", amplitude,
-                      start_mhz * 1e6, rate, HOLD, stop, STEP, name, includes)
+    deck = chirp_deck(f"hogard_ilfd lock edge, code {code}", circuit, "inj", "ilfd_out", amplitude, drive,
+                      stop, STEP, name, includes)
     ngspice.run(deck, folder, name)
     edges = output_edges(folder / f"{name}.txt", "ilfd_out", vdd)
-    cycles = measure.chirp_cycles(edges, start_mhz * 1e6, rate, HOLD)
+    cycles = chirp.ramp_cycles(edges, *drive)
 
     # take the phase reference once the injection has pulled the ring in
     slip = measure.slip_time(edges, cycles, RATIO, after=0.75 * HOLD)
     if slip is None:
         return None
-    return float(measure.chirp_frequency(slip, start_mhz * 1e6, rate, HOLD)) / 1e6
+    return float(chirp.ramp_frequency(slip, *drive)) / 1e6, slip >= switch
 
 
-def ilfd_margins(folder, includes, vdd, curves, swings):
+def lock_limit(folder, includes, vdd, code, amplitude, band_end, centre, direction, guess):
+    """Lock edge in MHz beyond band_end, on a slow ramp that starts near a guess of the edge.
+
+    Every chirp holds at 5 f_free, where the ring locks at once, then ramps fast past the band's end.
+    Without a guess, one fast chirp finds the edge first. A chirp that slips before its slow ramp,
+    or never, is run again slowly from the band's end.
+    """
+    label = "low" if direction < 0 else "high"
+    name = f"ilfd_code{code}_{label}"
+    far = centre * (1 + direction * FAR)
+    lead, slack = LEAD_MHZ, SLACK_MHZ
+    if guess is None:
+        scout = lock_edge(folder, includes, vdd, code, amplitude, centre, centre, far,
+                          (SCOUT_RATE, SCOUT_RATE), name + "_scout")
+        if scout is None:
+            raise ngspice.SimulationError(f"ILFD code {code}: no {label} lock edge up to {far:.0f} MHz")
+        guess, lead, slack = scout[0], SCOUT_LEAD_MHZ, SCOUT_SLACK_MHZ
+
+    # ramp fast to the lead, but never short of the band's end, then slowly through the edge
+    switch = guess - direction * lead
+    if (switch - band_end) * direction < 0:
+        switch = band_end
+    found = lock_edge(folder, includes, vdd, code, amplitude, centre, switch, guess + direction * slack,
+                      (FAST_RATE, SLOW_RATE), name)
+    if found is None or not found[1]:
+        found = lock_edge(folder, includes, vdd, code, amplitude, centre, band_end, far,
+                          (FAST_RATE, SLOW_RATE), name + "_slow")
+    if found is None or not found[1]:
+        raise ngspice.SimulationError(f"ILFD code {code}: no {label} lock edge on the slow ramp from "
+                                      f"{band_end:.1f} to {far:.0f} MHz")
+    return found[0]
+
+
+def ilfd_margins(folder, includes, vdd, curves, swings, began):
     free = free_running_map(folder, includes, vdd)
-    print("ILFD free-running map: " + " ".join(f"{mhz:.1f}" for mhz in free) + " MHz", flush=True)
+    print("ILFD free-running map, fitted: " + " ".join(f"{mhz:.1f}" for mhz in free) + " MHz, "
+          f"{clock.time() - began:.0f} s", flush=True)
 
     # keep the bands that hold part of the output range
     chosen = {}
@@ -319,71 +445,139 @@ def ilfd_margins(folder, includes, vdd, curves, swings):
             print(f"band {band}: ILFD code {chosen[band]}, 5 f_free {RATIO * free[chosen[band]]:.1f} MHz, "
                   f"band {low:.1f} to {high:.1f} MHz", flush=True)
 
-    # chirp once each way for every code in use, at the weakest swing of its bands
-    margins = {}
+    # Find each edge of every code in use at the weakest swing of its bands. The first code's edges,
+    # as offsets from 5 f_free, place the slow ramps of the next.
+    margins, offsets = {}, {-1: [], 1: []}
     for code in sorted(set(chosen.values())):
         bands = [band for band in chosen if chosen[band] == code]
         amplitude = min(swings[band] for band in bands)
         centre = RATIO * free[code]
         edges = {}
-        for direction, label, start in ((-1, "low", min(curves[band][0] for band in bands)),
-                                        (1, "high", max(curves[band][-1] for band in bands))):
-            reach = max(abs(centre * (1 + direction * LOCK_REACH) - start), 4 * MARGIN_TARGET_MHZ)
-            name = f"ilfd_code{code}_{label}"
-            edge = lock_edge(folder, includes, vdd, code, amplitude, start, direction, reach, name)
-            if edge is None:
-                # lock held to the end, so chirp again twice as far
-                edge = lock_edge(folder, includes, vdd, code, amplitude, start, direction, 2 * reach,
-                                 name + "_far")
-            if edge is None:
-                raise ngspice.SimulationError(f"code {code}: no {label} lock edge within "
-                                              f"{2 * reach:.0f} MHz of {start:.1f} MHz")
-            edges[label] = edge
-        print(f"ILFD code {code} at {amplitude * 1e3:.0f} mV: lock {edges['low']:.1f} to "
-              f"{edges['high']:.1f} MHz", flush=True)
+        for direction, band_end in ((-1, min(curves[band][0] for band in bands)),
+                                    (1, max(curves[band][-1] for band in bands))):
+            guess = centre * (1 + np.mean(offsets[direction])) if offsets[direction] else None
+            edges[direction] = lock_limit(folder, includes, vdd, code, amplitude, band_end, centre,
+                                          direction, guess)
+            offsets[direction].append(edges[direction] / centre - 1)
+        print(f"ILFD code {code} at {amplitude * 1e3:.0f} mV: lock {edges[-1]:.1f} to "
+              f"{edges[1]:.1f} MHz, {clock.time() - began:.0f} s", flush=True)
         for band in bands:
-            margins[band] = (curves[band][0] - edges["low"], edges["high"] - curves[band][-1])
+            margins[band] = (curves[band][0] - edges[-1], edges[1] - curves[band][-1])
     return margins
 
 
-def div32_margin(folder, includes, vdd, top):
-    start = DIV32_BELOW * top * 1e6
-    stop = DIV32_HOLD + (DIV32_REACH - DIV32_BELOW) * top * 1e6 / DIV32_RATE
-    step = min(STEP, 1 / (50 * DIV32_REACH * top * 1e6))
+def div32_top(folder, includes, vdd, below, reach, name):
+    """Highest input in Hz that the divide-by-32 still divides on a chirp from below to reach times
+    the top of band 7, or None when it divides to the end."""
+    start = below * 1e6
+    stop = DIV32_HOLD + (reach - below) * 1e6 / DIV32_RATE
+    step = min(STEP, 1 / (50 * reach * 1e6))
+    drive = (start, DIV32_HOLD, DIV32_HOLD, DIV32_RATE, DIV32_RATE)
     deck = chirp_deck("hogard_div32 top frequency", DIV32_CIRCUIT.format(vdd=vdd), "tank", "clk_mon",
-                      DIV32_AMPLITUDE, start, DIV32_RATE, DIV32_HOLD, stop, step, "div32", includes)
-    ngspice.run(deck, folder, "div32")
-    edges = output_edges(folder / "div32.txt", "clk_mon", vdd)
+                      DIV32_AMPLITUDE, drive, stop, step, name, includes, DIV32_OPTIONS)
+    ngspice.run(deck, folder, name)
+    edges = output_edges(folder / f"{name}.txt", "clk_mon", vdd)
 
     # skip the first output edges, which follow the divider's random start state
     edges = edges[edges > DIV32_HOLD]
-    cycles = measure.chirp_cycles(edges, start, DIV32_RATE, DIV32_HOLD)
+    cycles = chirp.ramp_cycles(edges, *drive)
     last = measure.divided_until(edges, cycles, DIV32_RATIO)
 
     # a divider that stops leaves no wrong period, so the edges must also run to the sweep's end
-    final = float(measure.chirp_frequency(stop, start, DIV32_RATE, DIV32_HOLD))
-    period = DIV32_RATIO / final
+    period = DIV32_RATIO / float(chirp.ramp_frequency(stop, *drive))
     if last == edges[-1] and last > stop - 2 * period:
-        print(f"divide-by-32: divides to the end of the sweep at {final / 1e6:.0f} MHz", flush=True)
         return None
-    highest = float(measure.chirp_frequency(last, start, DIV32_RATE, DIV32_HOLD)) / 1e6
-    print(f"divide-by-32: divides up to {highest:.1f} MHz", flush=True)
-    return highest
+    return float(chirp.ramp_frequency(last, *drive))
 
 
-def main():
+def div32_margin(folder, includes, vdd, top):
+    highest = div32_top(folder, includes, vdd, DIV32_BELOW * top, DIV32_REACH * top, "div32")
+    if highest is None:
+        # still dividing at the end, so sweep on from just below it
+        highest = div32_top(folder, includes, vdd, (DIV32_REACH - 0.05) * top, DIV32_FAR * top, "div32_far")
+    if highest is None:
+        raise ngspice.SimulationError(f"divide-by-32: still divides at {DIV32_FAR * top:.0f} MHz, the end "
+                                      "of the sweep, so its top frequency is not found")
+    print(f"divide-by-32: divides up to {highest / 1e6:.1f} MHz", flush=True)
+    return highest / 1e6
+
+
+def frequency_trace(path):
+    """Window starts and the tank frequency in MHz over consecutive windows."""
+    starts, hertz = oscillator.frequency_trace(*tank_wave(path), 0.0, SETTLING_READ)
+    return starts, hertz / 1e6
+
+
+def settling(folder, includes, vdd, q):
+    # long runs: how far the frequency moves after the start-up window of the tuning points
+    for band in SETTLING_BANDS:
+        name = f"settle_band{band}"
+        ngspice.run(settling_deck(f"long run, band {band}", band, vdd, q, name, includes, SETTLING_RUN),
+                    folder, name)
+        starts, mhz = frequency_trace(folder / f"{name}.txt")
+        final = mhz[-1]
+        late = starts >= RUN - 2 * READ
+        marks = " ".join(f"{mhz[np.searchsorted(starts, mark)]:.2f}" for mark in (4e-9, 10e-9, 50e-9, 100e-9, 200e-9))
+        print(f"band {band} at {WINDOW[0] * vdd:.3f} V: {marks} and {final:.2f} MHz at 4, 10, 50, 100, 200 "
+              "and 300 ns", flush=True)
+        print(f"settle_drift_mhz = {np.max(np.abs(mhz[late] - final)):.2f}")
+
+    # control step through R3 while the tank runs
+    before, after = (level * vdd for level in STEP_LEVELS)
+    name = "settle_step"
+    ngspice.run(settling_deck(f"control step, band {STEP_BAND}", STEP_BAND, vdd, q, name, includes, STEP_RUN,
+                              (before, after, STEP_AT)), folder, name)
+    starts, mhz = frequency_trace(folder / f"{name}.txt")
+    initial = mhz[np.searchsorted(starts, STEP_AT - 4 * SETTLING_READ)]
+    final = mhz[-1]
+    within = oscillator.settling_time(starts, mhz, STEP_AT, SETTLED_HZ / 1e6)
+    tail = mhz[np.searchsorted(starts, STEP_AT + 10e-9)] - final
+    print(f"step {before:.3f} to {after:.3f} V: {initial:.2f} to {final:.2f} MHz, {tail:+.2f} MHz from the "
+          f"end 10 ns after the step", flush=True)
+    print(f"step_within_1mhz_ns = {within * 1e9:.1f}")
+    print(f"step_tail_10ns_mhz = {tail:.2f}")
+
+    # a start from the operating point at V_mid, stepped to V_lo at once, against the long run's own start
+    name = "settle_from_mid"
+    ngspice.run(settling_deck(f"start from V_mid, band {STEP_BAND}", STEP_BAND, vdd, q, name, includes, 20e-9,
+                              (after, before, 0.1e-9)), folder, name)
+    other = measure.frequency(*tank_wave(folder / f"{name}.txt"), 0.0, start=7e-9, stop=14e-9) / 1e6
+    own = measure.frequency(*tank_wave(folder / f"settle_band{STEP_BAND}.txt"), 0.0, start=7e-9, stop=14e-9) / 1e6
+    print(f"band {STEP_BAND} at {before:.3f} V read at 7 to 14 ns: {own:.2f} MHz from its own operating point, "
+          f"{other:.2f} MHz from the one at {after:.3f} V", flush=True)
+    print(f"start_offset_mhz = {other - own:.2f}")
+
+
+def tank_wave(path):
+    wave = ngspice.read_table(path)
+    return wave["time"], wave["v(coil_p)"] - wave["v(coil_n)"]
+
+
+def run_bench(mode):
     folder = ngspice.bench_folder()
     includes = ngspice.bench_includes()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # HOGARD_COIL_Q runs another coil Q than the corner's
+    q = float(os.environ.get("HOGARD_COIL_Q") or corners.coil_q(corner))
+    print(f"corner {corner}: vdd {vdd:.3f} V, coil Q {q:g}", flush=True)
+    if mode == "settling":
+        settling(folder, includes, vdd, q)
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    else:
+        tuning_rows(folder, includes, vdd, q)
+
+
+def tuning_rows(folder, includes, vdd, q):
     window = (WINDOW[1] - WINDOW[0]) * vdd
     volts = POINTS * vdd
     began = clock.time()
-
     # tune every band
     curves, swings, powers, control = {}, {}, [], {}
     for band in BANDS:
         name = f"band{band}"
-        log = ngspice.run(band_deck(band, vdd, name, includes), folder, name)
+        log = ngspice.run(band_deck(band, vdd, q, name, includes), folder, name)
         control[band] = control_capacitance(log, name)
         found = [measure_point(folder / f"{name}_{index}.txt", vdd) for index in range(len(POINTS))]
         curves[band] = np.array([point[0] for point in found])
@@ -399,8 +593,7 @@ def main():
             for vctrl, mhz in zip(volts, curves[band]):
                 table.write(f"{band},{vctrl:.4f},{mhz:.2f}\n")
 
-    margins = ilfd_margins(folder, includes, vdd, curves, swings)
-    print(f"ILFD margins done, {clock.time() - began:.0f} s", flush=True)
+    margins = ilfd_margins(folder, includes, vdd, curves, swings, began)
     top = div32_margin(folder, includes, vdd, curves[7][-1])
     print(f"divide-by-32 done, {clock.time() - began:.0f} s", flush=True)
 
@@ -418,8 +611,7 @@ def main():
     for band in sorted(margins):
         print(f"ilfd_margin_low_mhz = {margins[band][0]:.1f}")
         print(f"ilfd_margin_high_mhz = {margins[band][1]:.1f}")
-    if top is not None:
-        print(f"div32_margin_pct = {100 * (top / curves[7][-1] - 1):.1f}")
+    print(f"div32_margin_pct = {100 * (top / curves[7][-1] - 1):.1f}")
 
     low, high = cover([curves[band][0] for band in BANDS], [curves[band][-1] for band in BANDS])
     print(f"cover_low_mhz = {low:.1f}")
@@ -427,6 +619,15 @@ def main():
     print(f"swing_mv = {1e3 * min(swings.values()):.0f}")
     print(f"power_mw = {1e3 * max(powers):.3f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+
+
+def main():
+    if sys.argv[1:] not in ([], ["settling"]):
+        sys.exit("usage: vco.py [settling]")
+    try:
+        run_bench(sys.argv[1] if sys.argv[1:] else "rows")
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"vco bench failed: {error}")
 
 
 if __name__ == "__main__":
