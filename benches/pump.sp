@@ -1,5 +1,6 @@
 Pump sign-off testbench
 
+.include spice/hogard_bias.spice
 .include spice/hogard_pfd.spice
 .include spice/hogard_cp.spice
 .include spice/hogard_filter.spice
@@ -10,17 +11,54 @@ Pump sign-off testbench
 .param fref=160e6
 .param skew=0
 .param frac=0.47
-.param tstop=1
-.param vcoon=0
-.param kvfrac=0.36
+.param refstop=1
+.param enable=1
+.param force=0
+.param sel0=0
+.param sel1=1
+.param sel2=0
+.param band0=0
+.param band1=0
+.param band2=1
+.param kick=0
+.param tank=1e9
+.param ophold=1
+.param icp0=0
+.param icp1=0
+.param icp2=1
+.param icp3=0
 
 * supplies, one per block for its power
 Vdd vdd 0 {vdd}
 Vpfd vpfd 0 {vdd}
 Vcpp vcpp 0 {vdd}
+Vvco vvco 0 {vdd}
 
-* reference through a kit inverter pair, stopped at a minimum after tstop
-Bref ref_src 0 V = {vdd/2}*(1-cos(2*pi*{fref}*time))*(1-u(time-{tstop}))
+* controls through the logic's output impedance
+Ven en_drive 0 {enable*vdd}
+Ren en_drive en 300
+Vforce force_drive 0 {force*vdd}
+Rforce force_drive force 300
+Vsel0 sel0_drive 0 {sel0*vdd}
+Rsel0 sel0_drive vsel0 300
+Vsel1 sel1_drive 0 {sel1*vdd}
+Rsel1 sel1_drive vsel1 300
+Vsel2 sel2_drive 0 {sel2*vdd}
+Rsel2 sel2_drive vsel2 300
+Vband0 band0 0 {band0*vdd}
+Vband1 band1 0 {band1*vdd}
+Vband2 band2 0 {band2*vdd}
+Vicp0 icp0 0 {icp0*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp3 icp3 0 {icp3*vdd}
+
+* bias, with the ILFD's DAC input as a diode
+Xbias vdd 0 en vsel0 vsel1 vsel2 ib_vco ib_ilfd ib_cp vtap vlo2 vhi2 hogard_bias
+Xilfd_in ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference through a kit inverter pair, stopped at a minimum after refstop
+Bref ref_src 0 V = {vdd/2}*(1-cos(2*pi*{fref}*time))*(1-u(time-{refstop}))
 Xref_p1 ref_n ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref_n1 ref_n ref_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xref_p2 ref ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,88 +70,39 @@ Xfb_p1 fb_n fb_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 Xfb_n1 fb_n fb_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfb_p2 fb fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfb_n2 fb fb_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cfb fb 0 10f ; clock input of the logic with wire
+Cfb fb 0 10f ; logic input and wire
 
-* ladder taps through about the ladder's own impedance
-Vlo2 tap_lo2 0 {0.13*vdd}
-Rlo2 tap_lo2 vlo2 20k
-Vhi2 tap_hi2 0 {0.81*vdd}
-Rhi2 tap_hi2 vhi2 20k
-Vtap tap_mid 0 {0.47*vdd}
-Rtap tap_mid vtap 20k
-
-* stand-in for hogard_bias: 60 uA sourced into ib_cp
-Ibias vdd ib_cp 60u
-
-* pump at icp_code 4, 300 uA
-Vicp2 icp2 0 {vdd}
+* PFD, pump and filter
 Xpfd vpfd 0 ref fb up upb dn dnb hold hogard_pfd
 Chold hold 0 5f ; logic input with wire
-Xcp vcpp 0 vcpp up upb dn dnb 0 0 icp2 0 0 vtap vlo2 vhi2 ib_cp vcp hogard_cp
+Xcp vcpp 0 en up upb dn dnb icp0 icp1 icp2 icp3 force vtap vlo2 vhi2 ib_cp vcp hogard_cp
 Vam vcp vcpf 0
 Xfilt vcpf vctrl 0 hogard_filter
-Cvco vctrl 0 0.5p ; control node of the VCO
 
-* VCO in band 4 for its gain, powered only in its own two runs
-Vvco vvco 0 {vcoon*vdd}
-Ivco ib_vco 0 {vcoon*100u} ; stand-in for hogard_bias, which sinks 100 uA
-Vkv vkv 0 {kvfrac*vdd}
-Vband2 band2 0 {vdd}
-Xvco vvco 0 vkv 0 0 band2 ib_vco coil_p coil_n 0 hogard_vco
+* wire estimates of the top level
+Cwire_up up 0 3f
+Cwire_upb upb 0 3f
+Cwire_dn dn 0 3f
+Cwire_dnb dnb 0 3f
+Cwire_vcp vcp 0 5f
+Cwire_vctrl vctrl 0 5f
+Cwire_vtap vtap 0 4f
+Cwire_ib_cp ib_cp 0 4f
+Cwire_ib_vco ib_vco 0 4f
+
+* VCO on the control node, in the band under test
+Xvco vvco 0 vctrl band0 band1 band2 ib_vco coil_p coil_n 0 hogard_vco
 Xcoil coil_p coil_n 0 0 hogard_coil
-Cload_p coil_p 0 80f ; ILFD or div32 input, buffer and wire
-Cload_n coil_n 0 80f ; ILFD or div32 input, buffer and wire
-Ikick 0 coil_p pulse(0 {vcoon*1m} 50p 20p 20p 100p 1) ; a noiseless symmetric tank never starts
-Bdiff vdiff 0 V = v(coil_p) - v(coil_n)
+Cload_p coil_p 0 80f ; ILFD or divide-by-32 input, buffer and wire
+Cload_n coil_n 0 80f ; ILFD or divide-by-32 input, buffer and wire
+Ikick 0 coil_p pulse(0 {kick} 50p 20p 20p 100p 1) ; a noiseless symmetric tank never starts
+Rtank coil_p coil_n {tank} ; holds the tank still in the pump's own runs
 
 * start at the level with the flip-flops armed and the counter clear
-.ic v(vcpf)={frac*vdd} v(xfilt.nz)={frac*vdd} v(vctrl)={frac*vdd}
+* The filter node is held at the level through the operating point only, and left to the forcing
+* buffer where it sets the level itself.
+Bop vcpf 0 I = {ophold}*(v(vcpf) - {frac*vdd})*(1 - u(time - 1e-15))
 .ic v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
 .ic v(xpfd.k1x)=0 v(xpfd.k2x)=0 v(xpfd.k3x)=0 v(xpfd.k1y)={vdd} v(xpfd.k2y)={vdd} v(xpfd.k3y)={vdd}
-
-.csparam tsim={7/fref+50e-12}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* measure the VCO gain in band 4 between 0.36 and 0.58 of vdd
-echo running VCO gain
-alterparam vcoon = 1
-foreach point 36 58
-  alterparam kvfrac = 0.$point
-  reset
-  tran 1p 13n 0 6.25p
-  wrdata pump_kvco{$point}.txt v(vdiff) v(vkv)
-  rusage time
-  destroy all
-end
-alterparam vcoon = 0
-
-* run each level with the feedback 20 ps early and 20 ps late
-foreach level 25 47 69
-  echo running level 0.$level of vdd
-  alterparam frac = 0.$level
-  foreach skew -20p 20p
-    alterparam skew = $skew
-    reset
-    tran 1p $&tsim 0 25p
-    wrdata pump_l{$level}.s{$skew}.txt v(ref) v(fb) i(vam) v(vctrl) i(vpfd) i(vcpp)
-    rusage time
-    destroy all
-  end
-end
-
-* stop the reference after five periods in lock at V_hi, and let vctrl settle for 100 ns after the hold
-echo running missing reference at level 0.69
-alterparam frac = 0.69
-alterparam skew = 0
-alterparam tstop = 31.25n
-reset
-tran 1p 150.05n 0 25p
-wrdata pump_hold.txt v(vctrl) v(hold) v(ref)
-rusage time
-.endc
 
 .end

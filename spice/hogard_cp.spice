@@ -15,44 +15,66 @@ Xfen_p fen fenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xfen_n fen fenb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 
 * up allowed below vhi2
-Xuk_p1 upkill en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand3
-Xuk_p2 upkill forceb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand3
-Xuk_p3 upkill belowhi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand3
-Xuk_n1 upkill en uk1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3 stack
-Xuk_n2 uk1 forceb uk2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3 stack
-Xuk_n3 uk2 belowhi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3 stack
-Xuok_p upok upkill vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
-Xuok_n upok upkill vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+Xuk_p1 upkill en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand3
+Xuk_p2 upkill forceb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand3
+Xuk_p3 upkill belowhi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand3
+Xuk_n1 upkill en uk1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nand3 stack
+Xuk_n2 uk1 forceb uk2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nand3 stack
+Xuk_n3 uk2 belowhi vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nand3 stack
+Xuok_p upok upkill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the steering nand, sized so the clamp acts at once
+Xuok_n upok upkill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the steering nand
 
 * dn allowed above vlo2
-Xdk_p1 dnkill en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand3
-Xdk_p2 dnkill forceb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand3
-Xdk_p3 dnkill abovelo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand3
-Xdk_n1 dnkill en dk1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3 stack
-Xdk_n2 dk1 forceb dk2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3 stack
-Xdk_n3 dk2 abovelo vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3 stack
-Xdok_p dnok dnkill vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
-Xdok_n dnok dnkill vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+Xdk_p1 dnkill en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand3
+Xdk_p2 dnkill forceb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand3
+Xdk_p3 dnkill abovelo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand3
+Xdk_n1 dnkill en dk1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nand3 stack
+Xdk_n2 dk1 forceb dk2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nand3 stack
+Xdk_n3 dk2 abovelo vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nand3 stack
+Xdok_p dnok dnkill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the steering nand, sized so the clamp acts at once
+Xdok_n dnok dnkill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the steering nand
 
 * steering drives
-* Each gate opens its switch fast and closes it later, so at every transition both switches of a
-* pair are briefly open. An overlap would short vcp to dump and lose part of every net pulse.
-Xug_p1 ug1 upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, up and allowed, lvt rise closes the dump switch soon after its partner opens
-Xug_p2 upg upkill ug1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, up and allowed, lvt rise closes the dump switch soon after its partner opens
-Xug_n1 upg upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the dump switch
-Xug_n2 upg upkill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the dump switch
-Xugb_p1 upgb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the output switch soon after its partner opens
-Xugb_p2 upgb upok vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the output switch soon after its partner opens
-Xugb_n1 upgb up ugb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the output switch
-Xugb_n2 ugb1 upok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the output switch
-Xdg_p1 dg1 dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, dn and allowed, lvt rise closes the output switch soon after its partner opens
-Xdg_p2 dng dnkill dg1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nor, dn and allowed, lvt rise closes the output switch soon after its partner opens
-Xdg_n1 dng dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the output switch
-Xdg_n2 dng dnkill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor, fast fall opens the output switch
-Xdgb_p1 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the dump switch soon after its partner opens
-Xdgb_p2 dngb dnok vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand, moderate rise closes the dump switch soon after its partner opens
-Xdgb_n1 dngb dn dgb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the dump switch
-Xdgb_n2 dgb1 dnok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand, fast fall opens the dump switch
+* A cross-coupled NAND pair drives each switch pair, so a switch closes only once its partner
+* has opened. The charge is then set by the two opening edges, which take the same path on the
+* up and the dn side, and every edge settles well inside the shortest PFD pulse.
+Xuna_p1 una up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand of up and allowed
+Xuna_p2 una upok vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand of up and allowed
+Xuna_n1 una up una1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand stack
+Xuna_n2 una1 upok vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand stack
+Xua_p ua una vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; complement
+Xua_n ua una vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; complement
+Xun1_p1 un1 una vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xun1_p2 un1 un2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xun1_n1 un1 una un1s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xun1_n2 un1s un2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xun2_p1 un2 ua vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xun2_p2 un2 un1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xun2_n1 un2 ua un2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xun2_n2 un2s un1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xupgb_p upgb un1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; idle switch drive
+Xupgb_n upgb un1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; idle switch drive
+Xupg_p upg un2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; dump switch drive
+Xupg_n upg un2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dump switch drive
+
+Xdna_p1 dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand of dn and allowed
+Xdna_p2 dna dnok vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand of dn and allowed
+Xdna_n1 dna dn dna1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand stack
+Xdna_n2 dna1 dnok vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; nand stack
+Xda_p da dna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; complement
+Xda_n da dna vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; complement
+Xdn1_p1 dn1 dna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xdn1_p2 dn1 dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xdn1_n1 dn1 dna dn1s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xdn1_n2 dn1s dn2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xdn2_p1 dn2 da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xdn2_p2 dn2 dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cross-coupled nand
+Xdn2_n1 dn2 da dn2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xdn2_n2 dn2s dn1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cross-coupled nand
+Xdngb_p dngb dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; dump switch drive
+Xdngb_n dngb dn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dump switch drive
+Xdng_p dng dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; output switch drive
+Xdng_n dng dn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; output switch drive
 
 * bias diode and pmos bias
 Xbd ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 ; diode, 16 fingers of 3.75 uA
@@ -63,14 +85,25 @@ Xbpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 Xbpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the pmos tails off when disabled
 
 * cascode bias
-* vcn sits one cascode vgs above the resistor's 0.25 V, so su and sd settle near 0.3 V.
+* vcn sits one cascode vgs above the resistor's 0.18 V, which leaves the cascode room at V_lo.
 Xcb_p0 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA unit
 Xcb_p1 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA unit
-Xcb_d vcn vcn vcr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current density of the cascodes at code 4
-Xcb_r vcr vss vss sky130_fd_pr__res_high_po_0p35 l=24 ; about 22 kOhm, 0.25 V at 11 uA
+Xcb_d vcn vcn vcr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; current density of the cascodes at code 4
+Xcb_r vcr vss vss sky130_fd_pr__res_high_po_0p35 l=17 ; about 16 kOhm, 0.18 V at 11 uA
 Xcb_c vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF against the kicks through the cascodes' gate overlap
 
+* pmos cascode bias
+* vpc sits one cascode vsg below vdd less 0.3 V, which leaves the source that much of vds.
+Xpb_n0 vpc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 3.75 uA unit
+Xpb_n1 vpc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 3.75 uA unit
+Xpb_d vpc vpc vpcs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; current density of the cascodes at code 4
+Xpb_r vdd vpcs vss sky130_fd_pr__res_high_po_0p35 l=43 ; about 40 kOhm, 0.3 V at 7.5 uA
+Xpb_c vpc vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF against the kicks through the cascodes' gate overlap
+Xpb_off vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
+
 * up sink and its switches
+* Below V_hi the switches conduct in triode, so suc carries charge between vcp and dump at every
+* edge in proportion to their difference. The single 7 um finger keeps that charge small.
 Xsu0 su ib_cp vss vss sky130_fd_pr__nfet_01v8 w=448 l=2.5 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 ; base, 64 fingers of 3.75 uA
 Xsu1 su1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=28 l=2.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; icp0, 4 fingers of 3.75 uA
 Xsu2 su2 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=56 l=2.5 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; icp1, 8 fingers of 3.75 uA
@@ -80,9 +113,9 @@ Xsu1s su icp0 su1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xsu2s su icp1 su2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain-side code switch
 Xsu3s su icp2 su3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drain-side code switch
 Xsu4s su icp3 su4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drain-side code switch
-Xsuv suc upgb vcp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; idle path, cancels the pmos source, two 7 um fingers keep the channel charge small, lvt for room at V_hi
-Xsuc suc vcn su vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; cascode, holds su still while the switches move
-Xsud suc upg dump vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; up steers the sink away
+Xsuc suc vcn su vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 ; cascode at 0.5 um for its output resistance, wide for room at V_lo
+Xsuv suc upgb vcp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; idle path, cancels the pmos source, one finger keeps suc's charge small
+Xsud suc upg dump vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; up steers the sink to dump
 
 * dn sink, same as up
 Xsd0 sd ib_cp vss vss sky130_fd_pr__nfet_01v8 w=448 l=2.5 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 ; base, 64 fingers of 3.75 uA
@@ -94,18 +127,20 @@ Xsd1s sd icp0 sd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xsd2s sd icp1 sd2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as up sink
 Xsd3s sd icp2 sd3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as up sink
 Xsd4s sd icp3 sd4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as up sink
-Xsdv sdc dng vcp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; dn steers the sink to vcp
-Xsdc sdc vcn sd vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; cascode, as up
-Xsdd sdc dngb dump vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; idle path
+Xsdc sdc vcn sd vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 ; cascode, as up
+Xsdv sdc dng vcp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; dn steers the sink to vcp
+Xsdd sdc dngb dump vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; idle path
 
 * pmos source
-Xps vcp vpb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 ; 465 uA at code 15 with low overdrive for a high ro at V_hi, 10 um fingers
+Xps psd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 ; 465 uA at code 15 with low overdrive, 10 um fingers
+Xpsc vcp vpc psd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=32 ad=55.68 as=58.58 pd=393.28 ps=416.48 ; cascode, keeps the source current from following vcp within a loop period
 Xpoff vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
 
 * quarter replica of the idle branch
-Xrp rep vpb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; quarter of the source, same fingers
-Xrsw rsc en rep vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one finger of the output switch, same bin as the main switch
-Xrsc rsc vcn rs vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one finger of the cascode
+Xrp rpd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; quarter of the source, same fingers
+Xrpc rep vpcq rpd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.32 ; quarter of the cascode
+Xrsc rsc vcnq rs vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; quarter of the cascode
+Xrsw rep en rsc vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; the idle switch's finger, same bin
 Xrs0 rs ib_cp vss vss sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 ; quarter base, 16 fingers of 3.75 uA
 Xrs1 rs1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; quarter icp0, 1 fingers of 3.75 uA
 Xrs2 rs2 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=14 l=2.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; quarter icp1, 2 fingers of 3.75 uA
@@ -116,43 +151,63 @@ Xrs2s rs icp1 rs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 Xrs3s rs icp2 rs3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter code switch
 Xrs4s rs icp3 rs4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter code switch
 
-* slow copy of vcp
-* The servo and the dump follower track this 100 ns copy, so neither chases the pulses and the
-* servo's positive path through the source and R2 stays weak against the replica's own loop.
-Xvf vcp vcps vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm
-Xvfc vcps vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, 100 ns with the resistor
+* quiet copies of the cascode gates for the replica
+* The main cascodes' overlap carries every step of vcp and dump onto their gate lines. The replica
+* takes its gates through 200 ns filters, since the servo would otherwise turn those steps into
+* source current.
+Xrq_pr vpc vpcq vss sky130_fd_pr__res_high_po_0p35 l=200 ; 200 kOhm
+Xrq_pc vpcq vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+Xrq_nr vcn vcnq vss sky130_fd_pr__res_high_po_0p35 l=200 ; 200 kOhm
+Xrq_nc vcnq vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+
+* slow copy of vcp for the servo
+* The servo follows a 2 us copy taken from dump, so that nothing resistive loads vcp and the
+* current that slews the replica, which the source repeats four times, stays small.
+Xvr dump vcps vss sky130_fd_pr__res_high_po_0p35 l=1000 ; 1 MOhm
+Xvrc vcps vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, 2 us with the resistor
 
 * servo amplifier
-Xsv_tn sv_tn ib_cp sv_tns vss sky130_fd_pr__nfet_01v8 w=21 l=2.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; 11 uA tail, 3 fingers of 3.75 uA
+* The pairs are degenerated, so that the servo settles in microseconds and does not answer the
+* pulses' steps on its replica with source current.
+Xsv_tn sv_tn ib_cp sv_tns vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 3.75 uA tail
 Xsv_tns sv_tns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
-Xsv_n1 sv_a rep sv_tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
-Xsv_n2 vpb vcps sv_tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
+Xsv_n1 sv_a rep sv_n1s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
+Xsv_n2 vpb vcps sv_n2s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
 Xsv_n3 sv_a sv_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for headroom near vhi2, long for a small offset
 Xsv_n4 vpb sv_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for headroom near vhi2, long for a small offset
 Xsv_tp0 sv_tp pbias sv_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
-Xsv_tp1 sv_tp pbias sv_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
 Xsv_tps sv_tps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off when disabled
-Xsv_p1 sv_b rep sv_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
-Xsv_p2 sv_c vcps sv_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
+Xsv_p1 sv_b rep sv_p1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
+Xsv_p2 sv_c vcps sv_p2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
 Xsv_p2s vpb en sv_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blocks the path from the pulled-up output when disabled
 Xsv_p3 sv_b sv_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom near vlo2, long for a small offset
 Xsv_p4 vpb sv_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom near vlo2, long for a small offset
 Xsv_offa sv_a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirrors off when disabled
 Xsv_offb sv_b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirrors off when disabled
-Xsvc rep vpb sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 ; miller, 0.6 pF, small so that rep moves faster than vcp
+Xsv_rn1 sv_n1s sv_tn vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
+Xsv_rn2 sv_n2s sv_tn vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
+Xsv_rp1 sv_p1s sv_tp vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
+Xsv_rp2 sv_p2s sv_tp vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
+Xsvc rep vpb sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 ; miller, 0.6 pF
 
 * dump follower
-Xdf_tn df_tn ib_cp df_tns vss sky130_fd_pr__nfet_01v8 w=21 l=2.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; 11 uA tail, 3 fingers of 3.75 uA
-Xdf_tns df_tns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
+* The follower reads vcp itself and runs a 34 uA tail, because every millivolt that dump lags vcp
+* by moves charge through suc and sdc at V_lo.
+Xdf_tn df_tn ib_cp df_tns vss sky130_fd_pr__nfet_01v8 w=63 l=2.5 nf=9 ad=10.15 as=10.15 pd=72.9 ps=72.9 ; 34 uA tail, 9 fingers of 3.75 uA
+Xdf_tns df_tns en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off when disabled
 Xdf_n1 df_a dump df_tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
-Xdf_n2 vdf vcps df_tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
+Xdf_n2 vdf vcp df_tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
 Xdf_n3 df_a df_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for headroom near vhi2, long for a small offset
 Xdf_n4 vdf df_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for headroom near vhi2, long for a small offset
 Xdf_tp0 df_tp pbias df_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
 Xdf_tp1 df_tp pbias df_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
-Xdf_tps df_tps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off when disabled
+Xdf_tp2 df_tp pbias df_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
+Xdf_tp3 df_tp pbias df_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
+Xdf_tp4 df_tp pbias df_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
+Xdf_tp5 df_tp pbias df_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
+Xdf_tps df_tps enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off when disabled
 Xdf_p1 df_b dump df_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
-Xdf_p2 df_c vcps df_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
+Xdf_p2 df_c vcp df_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
 Xdf_p2s vdf en df_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blocks the path from the pulled-up output when disabled
 Xdf_p3 df_b df_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom near vlo2, long for a small offset
 Xdf_p4 vdf df_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom near vlo2, long for a small offset
@@ -165,19 +220,23 @@ Xdfb dump ib_cp vss vss sky130_fd_pr__nfet_01v8 w=28 l=2.5 nf=4 ad=4.06 as=6.09 
 Xdfoff vdf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
 
 * clamp comparator at vhi2
-Xch_t cht ib_cp chs vss sky130_fd_pr__nfet_01v8 w=28 l=2.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 15 uA tail, 4 fingers of 3.75 uA
-Xch_ts chs en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
-Xch_1 cha vcp cht vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair
+* The tail slews ch within a quarter of a nanosecond, since every picosecond of delay lets the
+* largest pump current on past vhi2. With the bias off, vhi2 rises to vdd and turns the pair on, so
+* the disabled output is held high, where a pull-down would draw the mirror's current through the
+* pair.
+Xch_t cht ib_cp chs vss sky130_fd_pr__nfet_01v8 w=84 l=2.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 ; 45 uA tail, 12 fingers of 3.75 uA, slews ch within 250 ps
+Xch_ts chs en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; off when disabled
+Xch_1 cha vcp cht vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, twice the width so that up stops about 30 mV below vhi2
 Xch_2 ch vhi2 cht vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair
 Xch_3 cha cha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt mirror keeps the pair saturated near vdd
 Xch_4 ch cha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt mirror keeps the pair saturated near vdd
-Xch_off ch enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; defined output when disabled
+Xch_off ch en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the output high when disabled
 Xch1_p ch1 ch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt and a weak nmos put the threshold above the pair's low level
 Xch1_n ch1 ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, see above
 Xch2_p ch2 ch1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squaring
 Xch2_n ch2 ch1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squaring
-Xch3_p belowhi ch2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squaring
-Xch3_n belowhi ch2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squaring
+Xch3_p belowhi ch2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; squaring
+Xch3_n belowhi ch2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squaring
 
 * clamp comparator at vlo2
 Xcl_t0 clt pbias cls vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA tail unit
@@ -190,8 +249,8 @@ Xcl_4 cl cla vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 Xcl_off cl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; defined output when disabled
 Xcl1_p cl1 cl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, puts the threshold below the pair's high level
 Xcl1_n cl1 cl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, see above
-Xcl2_p abovelo cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squaring
-Xcl2_n abovelo cl1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squaring
+Xcl2_p abovelo cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; squaring
+Xcl2_n abovelo cl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squaring
 
 * force buffer
 Xfb_tn fb_tn ib_cp fb_tns vss sky130_fd_pr__nfet_01v8 w=21 l=2.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; 11 uA tail, 3 fingers of 3.75 uA

@@ -21,7 +21,7 @@ Xfbk_n fbk fbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * up flip-flop, set by ref
 Xux_p1 ux1 refc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; arms x while the clock is low
 Xux_p2 xu rst ux1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; blocks arming during reset
-Xux_n xu rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clears x on reset
+Xux_n xu rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clears x on reset, and x ends the output pulse
 Xuy_p yu xu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets y, sets the reset loop speed
 Xuy_n1 yu refc uy1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock edge sets y low
 Xuy_n2 uy1 xu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only when armed
@@ -38,7 +38,7 @@ Xuxk_c uxk refc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * dn flip-flop, set by fb
 Xdx_p1 dx1 fbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as up flip-flop
 Xdx_p2 xd rst dx1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as up flip-flop
-Xdx_n xd rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as up flip-flop
+Xdx_n xd rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as up flip-flop
 Xdy_p yd xd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as up flip-flop
 Xdy_n1 yd fbc dy1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as up flip-flop
 Xdy_n2 dy1 xd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as up flip-flop
@@ -55,14 +55,20 @@ Xdc_p qdc qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 Xdc_n qdc qd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; dummy, matches the counter clear load on qu
 
 * delayed AND reset
+* The outputs fall from x, two stages after the reset, so the delay sits in the reset loop, where it
+* keeps the later output high for 170 ps or more before it falls.
 Xra_p1 ra qu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand
 Xra_p2 ra qd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand
 Xra_n1 ra qu ra1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand stack
 Xra_n2 ra1 qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand stack
 Xr0_p r1 ra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset delay
 Xr0_n r1 ra vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; reset delay
-Xr1_p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset delay
-Xr1_n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; reset delay
+Xr1_p r1e r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset delay
+Xr1_n r1e r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; reset delay
+Xre0_p r1f r1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.37 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset delay, long for delay at little power
+Xre0_n r1f r1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset delay
+Xre1_p r2 r1f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.37 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset delay, long for delay at little power
+Xre1_n r2 r1f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset delay
 Xr2_p rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives both flip-flops
 Xr2_n rst r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives both flip-flops
 
@@ -125,32 +131,47 @@ Xh1_n holdn hold_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Xh2_p hold holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the logic input
 Xh2_n hold holdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives the logic input
 
-* up output: slow rise through R, fast fall
+* up output: delayed rise, fall from the reset
+* The RC edge is squared before the NAND, and the pulse ends on x, which has been high since the
+* arming. Every node of the later pulse has then reached its rail when the reset comes, so both
+* pulses fall alike and the width difference follows the edge skew.
 Xua_p ua1 yu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges ua through the resistor
 Xua_r ua1 ua vss sky130_fd_pr__res_high_po_0p35 l=12 ; rise delay, its spread offsets the reset loop's
 Xua_c ua vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; rise delay capacitor
-Xua_n ua yu vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
-Xun_p1 uq ua vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xun_p2 uq holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xun_n1 uq ua uq1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xun_n2 uq1 holdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xuo_p up uq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives the pump's gates, 20 fF
-Xuo_n up uq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the pump's gates, 20 fF
-Xuob_p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; complement
-Xuob_n upb up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; complement
+Xua_n ua yu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears ua before the next edge
+Xus1_p uab ua vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
+Xus1_n uab ua vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
+Xus2_p uas uab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
+Xus2_n uas uab vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
+Xun_p0 uq xu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3, x ends the pulse
+Xun_p1 uq uas vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3
+Xun_p2 uq holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3, gated by hold
+Xun_n0 uq xu uq0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3 stack, x on top
+Xun_n1 uq0 uas uq1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3 stack
+Xun_n2 uq1 holdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3 stack
+Xuo_p up uq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives the pump's input
+Xuo_n up uq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the pump's input
+Xuob_p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; complement for the port
+Xuob_n upb up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; complement for the port
 
 * dn output, same as up
-Xda_p da1 yd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as up
-Xda_r da1 da vss sky130_fd_pr__res_high_po_0p35 l=12 ; as up
-Xda_c da vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; as up
-Xda_n da yd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as up
-Xdn_p1 dq da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xdn_p2 dq holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xdn_n1 dq da dq1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xdn_n2 dq1 holdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand squares the slow edge, gated by hold
-Xdo_p dn dq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives the pump's gates, 20 fF
-Xdo_n dn dq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the pump's gates, 20 fF
-Xdob_p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; complement
-Xdob_n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; complement
+Xda_p da1 yd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges da through the resistor
+Xda_r da1 da vss sky130_fd_pr__res_high_po_0p35 l=12 ; rise delay, its spread offsets the reset loop's
+Xda_c da vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; rise delay capacitor
+Xda_n da yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears da before the next edge
+Xds1_p dab da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
+Xds1_n dab da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
+Xds2_p das dab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
+Xds2_n das dab vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
+Xdn_p0 dq xd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3, x ends the pulse
+Xdn_p1 dq das vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3
+Xdn_p2 dq holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3, gated by hold
+Xdn_n0 dq xd dq0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3 stack, x on top
+Xdn_n1 dq0 das dq1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3 stack
+Xdn_n2 dq1 holdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3 stack
+Xdo_p dn dq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives the pump's input
+Xdo_n dn dq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the pump's input
+Xdob_p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; complement for the port
+Xdob_n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; complement for the port
 
 .ends hogard_pfd

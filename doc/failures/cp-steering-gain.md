@@ -11,3 +11,5 @@ Each sink array now feeds its switches through an lvt cascode (28 um, gate at vc
 | ff | 287, 302, 342 | -15.6, -12.1, -16.1 | -63.0 |
 
 These are from runs signoff_pump_tt5, signoff_pump_ss and signoff_pump_ff in development folder pump2 (schematic). The spread over the window is 1.23 at tt, against 2.9 before. With the steering gates left at full size (run signoff_pump_tt4), the gain was 306, 345 and 362 uA, but the PFD then drew 204 uW in the pump bench. The gain still sits above 300 uA, by up to 37 % at tt and 96 % at ss, so the calibration of K remains open.
+
+These lock gains came from the first pump bench, whose time step scattered the pulse widths by about 4 ps and whose skews both left the feedback late (see the note on the pump bench's lock gain). Most of the excess came from four causes traced later, each in its own note: the PFD's pulses and the pump's steering drives both lengthened the longer pulse of a pair, the replica servo answered the R2 drop of every net pulse with source current, and the 100 kOhm copy of vcp loaded the output. With those removed the lock gain at icp_code 4 follows the DC current within 1.2 to 4.4 % at V_mid and V_hi at tt, ss and ff, and stays 8 to 20 % low at V_lo, as the note on the charge gain at V_lo describes (runs final_pump_tt, final_pump_ss and final_pump_ff in development folder pump, schematic). The calibration must therefore measure the charge gain itself rather than take it from the nominal current step.
