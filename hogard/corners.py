@@ -1,11 +1,20 @@
 """Coil quality factor at each corner"""
 
-# Q 10 is the weakest tank and runs at ss; tt and ff run Q 12
-COIL_Q = {"tt": 12.0, "ss": 10.0, "ff": 12.0}
+# The coil's series loss rises with temperature, so every corner at 125 C runs the weakest tank
+# (Q 10) and every corner at 27 C or -40 C runs Q 12
+COIL_Q = {
+    "tt": 12.0,
+    "ss": 10.0,
+    "ff": 12.0,
+    "ss_cold": 12.0,
+    "ff_hot_low": 10.0,
+    "ss_passive_low": 10.0,
+    "ff_passive_high": 12.0,
+}
 
 
 def coil_q(corner):
-    """Q at 3.2 GHz that hogard_coil runs at a sign-off corner (tt, ss or ff)."""
+    """Q at 3.2 GHz that hogard_coil runs at a sign-off or crossing corner."""
     try:
         return COIL_Q[corner]
     except (KeyError, TypeError):

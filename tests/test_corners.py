@@ -1,8 +1,13 @@
 """Tests of the coil Q that each corner runs"""
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from hogard.corners import coil_q
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_each_corner_has_its_q():
@@ -17,7 +22,25 @@ def test_slow_corner_runs_the_weakest_tank():
     assert coil_q("ss") < min(coil_q("tt"), coil_q("ff"))
 
 
-@pytest.mark.parametrize("corner", ["sf", "TT", "", None, 12])
+@pytest.mark.parametrize("corner, q", [("ss_cold", 12.0), ("ff_hot_low", 10.0),
+                                       ("ss_passive_low", 10.0), ("ff_passive_high", 12.0)])
+def test_each_crossing_has_its_q(corner, q):
+    print(f"coil Q at {corner}")
+    assert coil_q(corner) == q
+
+
+def test_hot_corners_run_the_weaker_tank():
+    print("every corner in the crossing and sign-off files runs Q 10 at 125 C and Q 12 below")
+    found = []
+    for path in (ROOT / "signoff" / "hogard.limits.toml", ROOT / "benches" / "crossings.toml"):
+        with open(path, "rb") as source:
+            found += tomllib.load(source)["corner"]
+    assert len(found) == 7
+    for corner in found:
+        assert coil_q(corner["name"]) == (10.0 if corner["temp"] == 125 else 12.0), corner["name"]
+
+
+@pytest.mark.parametrize("corner", ["sf", "TT", "", None, 12, "ss_hot", "ss-cold"])
 def test_unknown_corner_fails(corner):
     print(f"corner {corner!r}")
     with pytest.raises(ValueError, match="no coil Q"):
