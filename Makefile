@@ -7,7 +7,7 @@ CONFIG := signoff/hogard.toml
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit signoff blocks clean
+.PHONY: lock test unit signoff blocks crossings clean
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up the Python environment in $(VENV)"
@@ -35,6 +35,10 @@ signoff: $(VENV)/ready
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)' >/dev/null || \
 		{ echo "verdict is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings: $(VENV)/ready
+	$(PYTHON) tools/crossings.py
 
 # everything CI runs
 test: unit signoff
