@@ -7,7 +7,7 @@ CONFIG := signoff/hogard.toml
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit signoff blocks crossings clean
+.PHONY: lock test unit signoff blocks crossings vco-settling clean
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up the Python environment in $(VENV)"
@@ -39,6 +39,12 @@ signoff: $(VENV)/ready
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py
+
+# the VCO's frequency over 300 ns after start-up and after a control step, outside CI
+vco-settling: $(VENV)/ready
+	for corner in tt ss ff; do \
+		signoff sim $(CONFIG) vco_settling --corner $$corner -j 1 || exit 1; \
+	done
 
 # everything CI runs
 test: unit signoff
