@@ -15,8 +15,9 @@ DUTIES = (45, 50, 55)
 V_MID = 0.47
 OUTPUT_MHZ = (3120.0, 3280.0)
 
-# Band nearest 3.2 GHz at V_mid with three buffers on the tank
-BAND = {"tt": 4, "ss": 6, "ff": 1}
+# Band nearest 3.2 GHz at V_mid with three buffers on the tank, at every corner the bench runs at.
+# Process alone does not fix it, because the crossing corners move ib_vco and the coil's Q.
+BAND = {"tt": 4, "ss": 6, "ff": 1, "ss_cold": 4, "ff_hot_low": 3, "ss_passive_low": 2, "ff_passive_high": 6}
 
 # Bench-only offset currents into each buffer's gate_p, drawn from its gate_n, in uA.
 # They shift the two self-biased gates apart and so move the pin duty to 45, 50 and 55 %.
@@ -24,6 +25,10 @@ OFFSET_UA = {
     "tt": {45: -5.4, 50: 0.6, 55: 6.6},
     "ss": {45: -3.46, 50: 0.0, 55: 3.52},
     "ff": {45: -6.54, 50: 1.13, 55: 8.7},
+    "ss_cold": {45: -0.91, 50: 0.52, 55: 1.86},
+    "ff_hot_low": {45: -7.29, 50: -0.41, 55: 6.37},
+    "ss_passive_low": {45: -6.09, 50: -0.01, 55: 6.11},
+    "ff_passive_high": {45: -3.96, 50: 0.79, 55: 5.54},
 }
 
 # The pin run resolves 3.2 GHz and reads each pin over two late windows that must agree
@@ -225,10 +230,11 @@ def main():
     folder = ngspice.bench_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    process = os.environ.get("SIGNOFF_PROCESS", corner)
-    band = BAND[process]
-    offsets = OFFSET_UA[process]
-    q = corners.coil_q(process)
+    if corner not in BAND:
+        raise ngspice.SimulationError(f"no band or offsets for corner {corner!r}: expected one of {', '.join(BAND)}")
+    band = BAND[corner]
+    offsets = OFFSET_UA[corner]
+    q = corners.coil_q(corner)
 
     # Measure the pins at 3.2 GHz
     print(f"dcm: {corner}, vdd {vdd} V, band {band}, coil Q {q:g}, pins from the VCO and buffers", flush=True)

@@ -27,6 +27,11 @@ READ = 1.0e-9
 SETTLED_HZ = 1e6
 KICK = 20e-3
 
+# A point whose windows disagree is run again for longer, then longer still, and fails after the last.
+# With a low ib_vco the kick leaves the tank above its own swing for several nanoseconds, and the
+# frequency follows the swing down.
+LONGER_RUNS = (10.6e-9, 20.6e-9)
+
 # ILFD calibration and lock edges
 RATIO = 5
 TUNING_CODE = 8
@@ -143,14 +148,17 @@ BAND_DECK = """\
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-ac lin 1 1meg 1meg
-let cctl = -imag(i(vctl))/(2*pi*1e6)
-echo control_node_farad $&cctl
+{control_node}
 {points}
 .endc
 .end
 """
+
+CONTROL_NODE = """\
+op
+ac lin 1 1meg 1meg
+let cctl = -imag(i(vctl))/(2*pi*1e6)
+echo control_node_farad $&cctl"""
 
 # Reset before every point, because a second tran in one control block starts from a corrupt state.
 BAND_POINT = """\
@@ -276,12 +284,18 @@ def settling_deck(title, band, vdd, q, name, includes, stop, levels=None):
                                 name=name)
 
 
-def band_deck(band, vdd, q, name, includes):
-    points = "".join(BAND_POINT.format(vctrl=fraction * vdd, step=STEP, stop=RUN, start=RUN - 2 * READ,
+def band_deck(band, vdd, q, name, includes, indices=None, run=RUN):
+    """Tuning points of one band, all of them with the control node's capacitance, or the listed
+    points alone over a longer run."""
+    if indices is None:
+        indices, control_node = range(len(POINTS)), CONTROL_NODE
+    else:
+        control_node = ""
+    points = "".join(BAND_POINT.format(vctrl=POINTS[index] * vdd, step=STEP, stop=run, start=run - 2 * READ,
                                        name=name, index=index)
-                     for index, fraction in enumerate(POINTS))
+                     for index in indices)
     return BAND_DECK.format(band=band, includes=includes, options=OPTIONS, tank=tank(band, vdd, q, V_MID * vdd),
-                            neighbours=neighbours(vdd), points=points)
+                            neighbours=neighbours(vdd), control_node=control_node, points=points)
 
 
 def map_deck(vdd, name, includes):
@@ -316,11 +330,11 @@ def control_capacitance(log, name):
     raise ngspice.SimulationError(f"{name}: no control node capacitance in the log")
 
 
-def measure_point(path, vdd):
+def measure_point(path, vdd, run=RUN):
     wave = ngspice.read_table(path)
     time = wave["time"]
     positive, negative = wave["v(coil_p)"], wave["v(coil_n)"]
-    early, late = oscillator.late_windows(RUN, READ)
+    early, late = oscillator.late_windows(run, READ)
     try:
         hertz = oscillator.settled_frequency(time, positive - negative, 0.0, early, late, SETTLED_HZ)
     except oscillator.NotSettled as error:
@@ -331,6 +345,28 @@ def measure_point(path, vdd):
         raise ngspice.SimulationError(f"{path}: the tank swings only {swing * 1e3:.1f} mV")
     power = measure.mean_power(time, -wave["i(vvco)"], vdd, start=early[0])
     return hertz / 1e6, swing, power
+
+
+def settled_points(folder, includes, vdd, q, band):
+    """Frequency, swing and power of every tuning point of a band, running unsettled points longer."""
+    name = f"band{band}"
+    found, waiting, last = {}, list(range(len(POINTS))), None
+    for run, path_name in [(RUN, name)] + [(run, f"{name}_longer{count}") for count, run in enumerate(LONGER_RUNS, 1)]:
+        if run != RUN:
+            print(f"band {band}: point{'s' if len(waiting) > 1 else ''} {', '.join(map(str, waiting))} "
+                  f"not settled ({last}), run again for {run * 1e9:.1f} ns", flush=True)
+            ngspice.run(band_deck(band, vdd, q, path_name, includes, waiting, run), folder, path_name)
+        unsettled = []
+        for index in waiting:
+            try:
+                found[index] = measure_point(folder / f"{path_name}_{index}.txt", vdd, run)
+            except oscillator.NotSettled as error:
+                unsettled.append(index)
+                last = error
+        waiting = unsettled
+        if not waiting:
+            return [found[index] for index in range(len(POINTS))]
+    raise last
 
 
 def cover(low, high):
@@ -368,6 +404,10 @@ def free_running_map(folder, includes, vdd):
                                                  SETTLED_HZ)
         except oscillator.NotSettled as error:
             raise oscillator.NotSettled(f"ILFD code {code}: the ring has not settled, {error}") from None
+        except ValueError as error:
+            edges = measure.crossings(wave["time"], wave["v(ilfd_out)"], vdd / 2, "rise")
+            raise ngspice.SimulationError(f"ILFD code {code}: {len(edges)} rising edges in the last "
+                                          f"{2 * MAP_READ * 1e9:.0f} ns, too slow to read ({error})") from None
         found.append(hertz / 1e6)
     print("ILFD free-running at codes " + ", ".join(f"{code}: {mhz:.1f}" for code, mhz in zip(MAP_CODES, found))
           + " MHz", flush=True)
@@ -579,7 +619,7 @@ def tuning_rows(folder, includes, vdd, q):
         name = f"band{band}"
         log = ngspice.run(band_deck(band, vdd, q, name, includes), folder, name)
         control[band] = control_capacitance(log, name)
-        found = [measure_point(folder / f"{name}_{index}.txt", vdd) for index in range(len(POINTS))]
+        found = settled_points(folder, includes, vdd, q, band)
         curves[band] = np.array([point[0] for point in found])
         swings[band] = min(point[1] for point in found)
         powers += [point[2] for point in found]

@@ -189,12 +189,15 @@ Xchop4 minus_in dcm_chop filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * It keeps the comparator's kickback off the filter, and it sits after the chopper, so its offset cancels.
 * The pair runs in weak inversion at low current. Its channel charge changes when a far tap
 * swings the pair, and that charge lands on the slow filter node, so it must stay near 1 fC.
-* The loads are 1.1 times the tail resistor, so the outputs sit near 0.5 V and the pair keeps 0.16 V
-* or more across it at the 40 % tap. Larger loads put the pair in triode at the low taps.
+* The loads are 1.1 times the tail resistor, so the outputs sit near 0.5 V. Larger loads put the pair
+* in triode at the low taps.
+* The pair's well is on vdd, not on its source. Its body effect lifts the common source, most of all
+* where the threshold is lowest (ff at 125 C and 1.71 V). With the well on the source, the pair had
+* 0.05 V across it there at the 40 % tap and a gain under 1.
 Xamp_on amp_supply enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, 0.1 V drop
 Xamp_tail amp_supply amp_source vss sky130_fd_pr__res_high_po w=0.35 l=199.7 $ 200k, about 3.5 uA to keep the channel charge near 1 fC
-Xpair_plus amp_minus plus_in amp_source amp_source sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and own well for headroom at 0.3 vdd, 0.5 um for matching
-Xpair_minus amp_plus minus_in amp_source amp_source sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the plus side
+Xpair_plus amp_minus plus_in amp_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at 0.3 vdd, 0.5 um for matching
+Xpair_minus amp_plus minus_in amp_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the plus side
 Xamp_load_plus amp_plus vss vss sky130_fd_pr__res_high_po w=0.35 l=219.8 $ 220k, gain about 5 from 40 to 60 %
 Xamp_load_minus amp_minus vss vss sky130_fd_pr__res_high_po w=0.35 l=219.8 $ same as the plus side
 
