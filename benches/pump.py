@@ -132,7 +132,9 @@ def band_params(band):
 
 
 def gain_control(band):
-    steps = [band_params(band), "alterparam force = 1", "alterparam ophold = 0", f"alterparam kick = {VCO_KICK:g}"]
+    # the PFD stays still while the pump is forced, which saves its edges' time steps
+    steps = [band_params(band), "alterparam force = 1", "alterparam ophold = 0", f"alterparam kick = {VCO_KICK:g}",
+             "alterparam refstop = 0", "alterparam fbon = 0"]
     for name, (fraction, select) in GAIN_TAPS.items():
         steps += [f"alterparam frac = {fraction}"]
         steps += [f"alterparam sel{bit} = {level}" for bit, level in enumerate(select)]

@@ -12,6 +12,7 @@ Pump sign-off testbench
 .param skew=0
 .param frac=0.47
 .param refstop=1
+.param fbon=1
 .param enable=1
 .param force=0
 .param sel0=0
@@ -64,8 +65,8 @@ Xref_n1 ref_n ref_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xref_p2 ref ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref_n2 ref ref_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feedback clock in place of the VCO and dividers, skew later than the reference
-Bfb fb_src 0 V = {vdd/2}*(1-cos(2*pi*{fref}*(time-{skew})))
+* feedback clock in place of the VCO and dividers, skew later than the reference, held low with fbon 0
+Bfb fb_src 0 V = {fbon*vdd/2}*(1-cos(2*pi*{fref}*(time-{skew})))
 Xfb_p1 fb_n fb_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfb_n1 fb_n fb_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfb_p2 fb fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -90,7 +90,7 @@ Xcb_p0 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 Xcb_p1 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 uA unit
 Xcb_d vcn vcn vcr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; current density of the cascodes at code 4
 Xcb_r vcr vss vss sky130_fd_pr__res_high_po_0p35 l=17 ; about 16 kOhm, 0.18 V at 11 uA
-Xcb_c vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF against the kicks through the cascodes' gate overlap
+Xcb_c vcn vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 ; 3 pF against the kicks through the cascodes' gate overlap and the bias noise
 
 * pmos cascode bias
 * vpc sits one cascode vsg below vdd less 0.3 V, which leaves the source that much of vds.
@@ -136,20 +136,23 @@ Xps psd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=3
 Xpsc vcp vpc psd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=32 ad=55.68 as=58.58 pd=393.28 ps=416.48 ; cascode, keeps the source current from following vcp within a loop period
 Xpoff vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
 
-* quarter replica of the idle branch
-Xrp rpd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; quarter of the source, same fingers
-Xrpc rep vpcq rpd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=99.48 ps=124.32 ; quarter of the cascode
-Xrsc rsc vcnq rs vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; quarter of the cascode
+* replica of the idle branch
+* The servo holds the source at the replica's current, so the replica's own noise reaches vcp as
+* many times over as the source is larger. At full size it passes once, where a quarter passed four
+* times and made most of the pump's noise.
+Xrp rpd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 ; copy of the source
+Xrpc rep vpcq rpd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=32 ad=55.68 as=58.58 pd=393.28 ps=416.48 ; copy of the cascode
+Xrsc rsc vcnq rs vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 ; copy of the sink's cascode
 Xrsw rep en rsc vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; the idle switch's finger, same bin
-Xrs0 rs ib_cp vss vss sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 ; quarter base, 16 fingers of 3.75 uA
-Xrs1 rs1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; quarter icp0, 1 fingers of 3.75 uA
-Xrs2 rs2 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=14 l=2.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; quarter icp1, 2 fingers of 3.75 uA
-Xrs3 rs3 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=28 l=2.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; quarter icp2, 4 fingers of 3.75 uA
-Xrs4 rs4 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=56 l=2.5 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; quarter icp3, 8 fingers of 3.75 uA
-Xrs1s rs icp0 rs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; quarter code switch
-Xrs2s rs icp1 rs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; quarter code switch
-Xrs3s rs icp2 rs3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter code switch
-Xrs4s rs icp3 rs4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter code switch
+Xrs0 rs ib_cp vss vss sky130_fd_pr__nfet_01v8 w=448 l=2.5 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 ; copy of the base, 64 fingers of 3.75 uA
+Xrs1 rs1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=28 l=2.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; copy of icp0
+Xrs2 rs2 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=56 l=2.5 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; copy of icp1
+Xrs3 rs3 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=112 l=2.5 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 ; copy of icp2
+Xrs4 rs4 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=224 l=2.5 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86 ; copy of icp3
+Xrs1s rs icp0 rs1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the code switch
+Xrs2s rs icp1 rs2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the code switch
+Xrs3s rs icp2 rs3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the code switch
+Xrs4s rs icp3 rs4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of the code switch
 
 * quiet copies of the cascode gates for the replica
 * The main cascodes' overlap carries every step of vcp and dump onto their gate lines. The replica
@@ -162,7 +165,7 @@ Xrq_nc vcnq vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
 * slow copy of vcp for the servo
 * The servo follows a 2 us copy taken from dump, so that nothing resistive loads vcp and the
-* current that slews the replica, which the source repeats four times, stays small.
+* current that slews the replica, which the source repeats, stays small.
 Xvr dump vcps vss sky130_fd_pr__res_high_po_0p35 l=1000 ; 1 MOhm
 Xvrc vcps vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, 2 us with the resistor
 
@@ -188,7 +191,7 @@ Xsv_rn1 sv_n1s sv_tn vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degener
 Xsv_rn2 sv_n2s sv_tn vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
 Xsv_rp1 sv_p1s sv_tp vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
 Xsv_rp2 sv_p2s sv_tp vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm degeneration
-Xsvc rep vpb sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 ; miller, 0.6 pF
+Xsvc rep vpb sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 ; miller, 2.4 pF for the full-size replica's gain
 
 * dump follower
 * The follower reads vcp itself and runs a 34 uA tail, because every millivolt that dump lags vcp
@@ -226,7 +229,7 @@ Xdfoff vdf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * pair.
 Xch_t cht ib_cp chs vss sky130_fd_pr__nfet_01v8 w=84 l=2.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 ; 45 uA tail, 12 fingers of 3.75 uA, slews ch within 250 ps
 Xch_ts chs en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; off when disabled
-Xch_1 cha vcp cht vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, twice the width so that up stops about 30 mV below vhi2
+Xch_1 cha vcp cht vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; input pair, four times the width so that the comparator has turned as vcp reaches vhi2
 Xch_2 ch vhi2 cht vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair
 Xch_3 cha cha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt mirror keeps the pair saturated near vdd
 Xch_4 ch cha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt mirror keeps the pair saturated near vdd
@@ -253,6 +256,8 @@ Xcl2_p abovelo cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 Xcl2_n abovelo cl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squaring
 
 * force buffer
+* The vtap side of the pmos pair is folded through two mirrors, so that fg can reach vdd and turn
+* the output device off at V_lo'. Tied to fg directly, it held fg near 1 V there.
 Xfb_tn fb_tn ib_cp fb_tns vss sky130_fd_pr__nfet_01v8 w=21 l=2.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; 11 uA tail, 3 fingers of 3.75 uA
 Xfb_tns fb_tns fen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off when disabled
 Xfb_n1 fb_a vcp fb_tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos pair for the upper window
@@ -264,16 +269,22 @@ Xfb_tp1 fb_tp pbias fb_tps vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 Xfb_tps fb_tps fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off when disabled
 Xfb_p1 fb_b vcp fb_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
 Xfb_p2 fb_c vtap fb_tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt pmos pair overlaps the nmos pair mid-window
-Xfb_p2s fg fen fb_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blocks the path from the pulled-up output when disabled
 Xfb_p3 fb_b fb_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom near vlo2, long for a small offset
 Xfb_p4 fg fb_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for headroom near vlo2, long for a small offset
+Xfb_p5 fb_c fb_c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as long as the direct mirror, so that the two err alike with fg high
+Xfb_p6 fb_f fb_c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; folds the vtap side up
+Xfb_p7 fb_f fb_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; folded diode
+Xfb_p8 fg fb_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pulls fg up with the vtap side
 Xfb_offa fb_a fen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirrors off when disabled
 Xfb_offb fb_b fenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirrors off when disabled
-Xfbp vcp fg vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.5 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; sources the R2 current and C1 slew, long to keep fg inside the amplifier's range
-Xfbn vcp ib_cp fbn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 150 uA sink
-Xfbns fbn1 fen vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; off unless forced
+Xfb_offc fb_c fenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirrors off when disabled
+Xfb_offf fb_f fen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirrors off when disabled
+Xfbp vcp fg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 ; sources the sink, the R2 current and the slew of vcp at V_hi'
+Xfbn fbn1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=448 l=2.5 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 ; sink of 64 units of 3.75 uA, twice the largest R2 current
+Xfbns vcp fen fbn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; off unless forced, on the vcp side so the sink's drain stays off vcp
 Xfboff fg fen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output off unless forced
-Xfbcs fbc fen fg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; connects the miller capacitor only when forced
+Xfbcs fbc fen fg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; connects the miller capacitor only when forced
+Xfbcsp fbc fenb fg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; completes the switch, since fg sits near 1 V at V_lo', lvt for slow and cold
 Xfbc vcp fbc sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; miller, 0.45 pF
 
 .ends hogard_cp

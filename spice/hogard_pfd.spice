@@ -55,20 +55,19 @@ Xdc_p qdc qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 Xdc_n qdc qd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; dummy, matches the counter clear load on qu
 
 * delayed AND reset
-* The outputs fall from x, two stages after the reset, so the delay sits in the reset loop, where it
-* keeps the later output high for 170 ps or more before it falls.
+* The rise of each output passes through about as many gate delays as this loop, so the overlap rests
+* on the RC of a res_high_po strip and an lvt gate held in inversion. The resistor and the oxide
+* spread less over the corners than the gates do, and no gate delay is set against the resistor.
 Xra_p1 ra qu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand
 Xra_p2 ra qd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand
 Xra_n1 ra qu ra1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand stack
 Xra_n2 ra1 qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand stack
-Xr0_p r1 ra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset delay
-Xr0_n r1 ra vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; reset delay
-Xr1_p r1e r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset delay
-Xr1_n r1e r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; reset delay
-Xre0_p r1f r1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.37 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset delay, long for delay at little power
-Xre0_n r1f r1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset delay
-Xre1_p r2 r1f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.37 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset delay, long for delay at little power
-Xre1_n r2 r1f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset delay
+Xr0_p r1 ra vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the delay
+Xr0_n r1 ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the delay
+Xrd_r r1 rd vss sky130_fd_pr__res_high_po_0p35 l=9.6 ; about 9 kOhm
+Xrd_c vdd rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; gate capacitance, in inversion while rd is below vdd less 0.5 V
+Xr1_p r2 rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the delayed edge
+Xr1_n r2 rd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the delayed edge
 Xr2_p rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives both flip-flops
 Xr2_n rst r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives both flip-flops
 
@@ -132,17 +131,28 @@ Xh2_p hold holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xh2_n hold holdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives the logic input
 
 * up output: delayed rise, fall from the reset
-* The RC edge is squared before the NAND, and the pulse ends on x, which has been high since the
-* arming. Every node of the later pulse has then reached its rail when the reset comes, so both
-* pulses fall alike and the width difference follows the edge skew.
-Xua_p ua1 yu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges ua through the resistor
-Xua_r ua1 ua vss sky130_fd_pr__res_high_po_0p35 l=12 ; rise delay, its spread offsets the reset loop's
-Xua_c ua vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; rise delay capacitor
-Xua_n ua yu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears ua before the next edge
-Xus1_p uab ua vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
-Xus1_n uab ua vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
-Xus2_p uas uab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
-Xus2_n uas uab vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
+* Nine inverters delay the rise by about as much as the reset loop's gates take, so the overlap is
+* left to the loop's RC. The pulse ends on x, which has been high since the arming, and every node of
+* the later pulse has reached its rail when the reset comes, so both pulses fall alike and the width
+* difference follows the edge skew.
+Xua_p ua yu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first of the rise delay
+Xua_n ua yu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first of the rise delay
+Xuc1_p ua1 ua vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc1_n ua1 ua vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc2_p ua2 ua1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc2_n ua2 ua1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc3_p ua3 ua2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc3_n ua3 ua2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc4_p ua4 ua3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc4_n ua4 ua3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc5_p ua5 ua4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc5_n ua5 ua4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc6_p ua6 ua5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc6_n ua6 ua5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc7_p ua7 ua6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc7_n ua7 ua6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xuc8_p uas ua7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xuc8_n uas ua7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
 Xun_p0 uq xu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3, x ends the pulse
 Xun_p1 uq uas vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3
 Xun_p2 uq holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3, gated by hold
@@ -155,14 +165,24 @@ Xuob_p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xuob_n upb up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; complement for the port
 
 * dn output, same as up
-Xda_p da1 yd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges da through the resistor
-Xda_r da1 da vss sky130_fd_pr__res_high_po_0p35 l=12 ; rise delay, its spread offsets the reset loop's
-Xda_c da vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; rise delay capacitor
-Xda_n da yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears da before the next edge
-Xds1_p dab da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
-Xds1_n dab da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
-Xds2_p das dab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; squares the slow edge
-Xds2_n das dab vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; squares the slow edge
+Xda_p da yd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first of the rise delay
+Xda_n da yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first of the rise delay
+Xdc1_p da1 da vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc1_n da1 da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc2_p da2 da1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc2_n da2 da1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc3_p da3 da2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc3_n da3 da2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc4_p da4 da3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc4_n da4 da3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc5_p da5 da4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc5_n da5 da4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc6_p da6 da5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc6_n da6 da5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc7_p da7 da6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc7_n da7 da6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
+Xdc8_p das da7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; rise delay
+Xdc8_n das da7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rise delay
 Xdn_p0 dq xd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nand3, x ends the pulse
 Xdn_p1 dq das vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3
 Xdn_p2 dq holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; nand3, gated by hold
