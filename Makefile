@@ -19,8 +19,8 @@ $(VENV)/ready: requirements.txt
 # whole closed transistor loop at tt, its figures and the lock-transient plot
 lock: $(VENV)/ready
 	HOGARD_LOOP=whole signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/hogard.sim.loop/spec/loop/tt/loop/wave.txt 1.8 \
-		doc/img/lock_transient.png "Whole transistor loop after a 1 ns reference phase step (tt, schematic)"
+	$(PYTHON) tools/plot_lock.py build/signoff/hogard.sim.loop/spec/loop/tt/whole/wave.txt 1.8 \
+		doc/img/lock_transient.png "Whole transistor loop after a 1 ns phase step (tt, schematic, make lock)"
 
 # measurement tests
 unit: $(VENV)/ready

@@ -150,7 +150,7 @@ alter vband2 dc = {bit2:.4f}
 alter vctl dc = {level:.4f}
 ac lin 1 1meg 1meg
 let farad = -imag(i(vctl))/(2*pi*1e6)
-echo control_farad {index} $&farad
+echo control_farad {index} $&farad >> figures.txt
 destroy all
 """
 
@@ -186,12 +186,13 @@ def control_deck(vdd, corner, includes, bands, levels):
                           coil=coil(corner), points=points)
 
 
-def control_node(folder, includes, vdd, corner, bands):
-    """Control node capacitance of each band at the five taps (F), as {band: [five values]}."""
-    levels = [fraction * vdd for fraction in TAP_FRACTIONS]
+def control_node(folder, includes, vdd, corner, bands, fractions=TAP_FRACTIONS):
+    """Control node capacitance of each band at levels that are fractions of vdd, the five taps unless
+    given (F), as {band: [one value a level]}."""
+    levels = [fraction * vdd for fraction in fractions]
     name = "control_node"
-    log = ngspice.run(control_deck(vdd, corner, includes, bands, levels), folder / name, name)
-    farads = echoed(log, "control_farad", len(bands) * len(levels))
+    figures = run_for_figures(control_deck(vdd, corner, includes, bands, levels), folder, name)
+    farads = echoed(figures, "control_farad", len(bands) * len(levels))
     if not all(value > 0 for value in farads):
         raise ngspice.SimulationError("a control node capacitance is not positive")
     return {band: farads[len(levels) * order:len(levels) * (order + 1)] for order, band in enumerate(bands)}
@@ -230,13 +231,13 @@ def tuning_law(folder, includes, vdd, corner, band, hold, start, window, gap, il
 
 # pump
 
-# The pump runs from hogard_bias as in the synthesizer. Its output is held by a source, with up held
-# on for the DC current of every code, and with both idle for its output admittance.
-PUMP_DC = """\
-* hogard_cp DC current per code and output admittance
-{includes}
-{options}
-
+# The pump runs from hogard_bias as in the synthesizer, with its output held by a source. Separate
+# operating points of the pump fell back on ngspice's transient op at ff, which left some codes in
+# states the circuit never settles in (code 1 read 237 uA against 281 uA at code 0), so the codes
+# are stepped in one transient with up held on, each held until its current has settled. The run
+# ends idle at the code of the admittance, and its last node voltages start the operating points
+# of the admittance and force buffer deck.
+PUMP_BIAS = """\
 vsupply vdd 0 {vdd:.4f}
 ven en 0 {vdd:.4f}
 vsel0 vsel0 0 0
@@ -247,25 +248,53 @@ xvco_in ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.4
 xilfd_in ib_ilfd ib_ilfd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ILFD reference, one of 8 units
 cwire_vtap vtap 0 4f
 cwire_ib_cp ib_cp 0 4f
+"""
 
-vup up 0 {vdd:.4f}
-vupb upb 0 0
+PUMP_CODES = """\
+* hogard_cp DC current per code
+{includes}
+{options}
+
+{bias}
+vup up 0 pwl({up})
+vupb upb 0 pwl({upb})
+vdn dn 0 0
+vdnb dnb 0 {vdd:.4f}
+vforce force 0 0
+{codes}
+xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 icp3 force vtap vlo2 vhi2 ib_cp vcp hogard_cp
+vout vcp 0 dc {level:.4f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {name}.txt i(vout)
+wrnodev {name}_nodes.txt
+rusage time
+.endc
+.end
+"""
+
+PUMP_DC = """\
+* hogard_cp output admittance and force buffer
+{includes}
+{options}
+
+{bias}
+vup up 0 0
+vupb upb 0 {vdd:.4f}
 vdn dn 0 0
 vdnb dnb 0 {vdd:.4f}
 vforce force 0 0
 {codes}
 xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 icp3 force vtap vlo2 vhi2 ib_cp vcp hogard_cp
 vout vcp 0 dc {level:.4f} ac 1
+.include {nodeset}
 
 .control
 set num_threads=1
-{code_points}
-alter vup dc = 0
-alter vupb dc = {vdd:.4f}
-alter vicp0 dc = {bit0:.4f}
-alter vicp1 dc = {bit1:.4f}
-alter vicp2 dc = {bit2:.4f}
-alter vicp3 dc = {bit3:.4f}
 {admittance_points}
 {force_points}
 rusage time
@@ -277,18 +306,7 @@ PUMP_ADMITTANCE = """\
 ac lin 1 {hertz:g} {hertz:g}
 let re = real(i(vout))
 let im = imag(i(vout))
-echo pump_admittance {index} $&re $&im
-destroy all
-"""
-
-PUMP_CODE = """\
-alter vicp0 dc = {bit0:.4f}
-alter vicp1 dc = {bit1:.4f}
-alter vicp2 dc = {bit2:.4f}
-alter vicp3 dc = {bit3:.4f}
-op
-let current = i(vout)
-echo pump_up {code} $&current
+echo pump_admittance {index} $&re $&im >> figures.txt
 destroy all
 """
 
@@ -304,32 +322,114 @@ alter vforce dc = {vdd:.4f}
 alter vout dc = {level:.4f}
 op
 let current = i(vout)
-echo force_current {index} $&current
+echo force_current {index} $&current >> figures.txt
 destroy all
 """
 FORCE_OFFSETS = (-0.4, 0.4, -0.005)
 
+# each code is held CODE_HOLD (the first FIRST_HOLD) and read over its last SETTLE_WINDOW against
+# the window SETTLE_GAP before, which must agree within SETTLED_AMPERES
+FIRST_HOLD = 2e-6
+CODE_HOLD = 1e-6
+IDLE_HOLD = 2e-6
+SETTLE_WINDOW = 0.25e-6
+SETTLE_GAP = 0.1e-6
+SETTLED_AMPERES = 0.2e-6
+CODE_RAMP = 10e-9
+CODE_STEP = 20e-9
 
-def pump_dc_deck(vdd, includes, level, code):
-    codes = code_sources("icp", 0, 4, vdd)
-    points = "".join(PUMP_CODE.format(vdd=vdd, code=code, **{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
-                     for code in range(16))
+
+def code_ends(count=16):
+    """Time at which each code's hold ends, and the end of the idle hold after them."""
+    ends = [FIRST_HOLD + CODE_HOLD * code for code in range(count)]
+    return ends, ends[-1] + IDLE_HOLD
+
+
+def stepped(values, ends, vdd):
+    """PWL text of a logic level that takes values[k] (0 or 1) after ends[k - 1]."""
+    points = [(0.0, values[0] * vdd)]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            time = ends[index - 1]
+            points += [(time, values[index - 1] * vdd), (time + CODE_RAMP, values[index] * vdd)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def pump_codes_deck(vdd, includes, level, code, name):
+    ends, stop = code_ends()
+    sequence = list(range(16)) + [code]
+    codes = "\n".join(f"vicp{bit} icp{bit} 0 pwl({stepped([(c >> bit) & 1 for c in sequence], ends, vdd)})"
+                      for bit in range(4))
+    up = [1] * 16 + [0]
+    return PUMP_CODES.format(includes=includes, options=OPTIONS, bias=PUMP_BIAS.format(vdd=vdd), vdd=vdd,
+                             up=stepped(up, ends, vdd), upb=stepped([1 - u for u in up], ends, vdd), codes=codes,
+                             level=level, step=CODE_STEP, stop=stop, name=name)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value between start and stop, with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ngspice.SimulationError(f"the window {start:.3e} to {stop:.3e} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def code_currents(time, current, ends):
+    """Settled current at the end of each code's hold, which must agree with the window before."""
+    values = []
+    for code, end in enumerate(ends):
+        late = window_mean(time, current, end - SETTLE_WINDOW, end)
+        early = window_mean(time, current, end - 2 * SETTLE_WINDOW - SETTLE_GAP, end - SETTLE_WINDOW - SETTLE_GAP)
+        if abs(late - early) > SETTLED_AMPERES:
+            raise ngspice.SimulationError(f"the pump's current at code {code} moved {(late - early) * 1e6:+.2f} uA "
+                                          f"between two late windows")
+        values.append(late)
+    return values
+
+
+def nodeset(path):
+    """A wrnodev file's initial conditions as node sets."""
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in Path(path).read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise ngspice.SimulationError(f"{path} holds no node voltages")
+    target = Path(path).with_suffix(".nodeset")
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def pump_dc_deck(vdd, includes, level, code, start):
+    codes = code_sources("icp", code, 4, vdd)
     admittance = "".join(PUMP_ADMITTANCE.format(hertz=hertz, index=index) for index, hertz in enumerate(ADMITTANCE_HZ))
     force = "".join(FORCE_POINT.format(vdd=vdd, level=level + offset, index=index)
                     for index, offset in enumerate(FORCE_OFFSETS))
-    return PUMP_DC.format(includes=includes, options=OPTIONS, vdd=vdd, codes=codes, level=level,
-                          admittance_points=admittance, code_points=points, force_points=force,
-                          **{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
+    return PUMP_DC.format(includes=includes, options=OPTIONS, bias=PUMP_BIAS.format(vdd=vdd), vdd=vdd, codes=codes,
+                          level=level, nodeset=start, admittance_points=admittance, force_points=force)
 
 
-def echoed(log, key, count, columns=1):
+def run_for_figures(deck, folder, name):
+    """Run a deck whose echo lines go to figures.txt in its folder, and return that file's text.
+    ngspice writes its notes to stderr unbuffered and its echo lines to stdout buffered, so in the
+    log a note can split an echo line."""
+    figures = Path(folder) / name / "figures.txt"
+    if figures.exists():
+        figures.unlink()
+    ngspice.run(deck, Path(folder) / name, name)
+    if not figures.is_file():
+        raise ngspice.SimulationError(f"{figures}: the deck wrote no figures")
+    return figures.read_text()
+
+
+def echoed(text, key, count, columns=1):
     found = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 + columns and fields[0] == key:
             found[int(fields[1])] = [float(value) for value in fields[2:]]
     if sorted(found) != list(range(count)):
-        raise ngspice.SimulationError(f"the log holds {len(found)} of {count} {key} lines")
+        raise ngspice.SimulationError(f"the figures hold {len(found)} of {count} {key} lines")
     return [found[index] if columns > 1 else found[index][0] for index in range(count)]
 
 
@@ -360,17 +460,22 @@ def pump_admittance_fit(hertz, admittance):
 def pump_dc(folder, includes, vdd, level, code):
     """DC up current of every code, the idle output admittance at one code, and the force
     buffer's current limits and conductance, all at level."""
-    name = "pump_dc"
-    log = ngspice.run(pump_dc_deck(vdd, includes, level, code), folder / name, name)
+    name = "pump_codes"
+    ngspice.run(pump_codes_deck(vdd, includes, level, code, name), folder / name, name)
+    wave = ngspice.read_table(folder / name / f"{name}.txt")
 
     # ngspice's source current flows into the source's positive node, so up reads positive
-    up = echoed(log, "pump_up", 16)
+    up = code_currents(wave["time"], wave["i(vout)"], code_ends()[0])
     if not all(u > 0 for u in up) or any(b <= a for a, b in zip(up, up[1:])):
-        raise ngspice.SimulationError("the pump's up current is not positive and rising with its code")
+        raise ngspice.SimulationError("the pump's up current is not positive and rising with its code: "
+                                      + " ".join(f"{u * 1e6:.1f}" for u in up) + " uA")
+    start = nodeset(folder / name / f"{name}_nodes.txt")
+    name = "pump_dc"
+    figures = run_for_figures(pump_dc_deck(vdd, includes, level, code, start), folder, name)
     # current into the pump is the negative of the source's current
-    admittance = [-complex(re, im) for re, im in echoed(log, "pump_admittance", len(ADMITTANCE_HZ), 2)]
+    admittance = [-complex(re, im) for re, im in echoed(figures, "pump_admittance", len(ADMITTANCE_HZ), 2)]
     capacitance, branch, fit_error = pump_admittance_fit(ADMITTANCE_HZ[:FIT_POINTS], admittance[:FIT_POINTS])
-    force = echoed(log, "force_current", len(FORCE_OFFSETS))
+    force = echoed(figures, "force_current", len(FORCE_OFFSETS))
     if not force[0] > 0 > force[1]:
         raise ngspice.SimulationError("the force buffer does not pull vcp towards its tap")
     slope = force[2] / -FORCE_OFFSETS[2]
@@ -383,7 +488,10 @@ def pump_dc(folder, includes, vdd, level, code):
 # The reference and feedback reach the PFD through kit inverter pairs from 100 ps ramps. The
 # feedback's edges sit skew after the reference's, alternately +skew and -skew, so the difference
 # of two periods' charge gives the charge gain and the centroid of their current difference the
-# pump's delay, while the idle and reset currents cancel.
+# pump's delay, while the idle and reset currents cancel. A source holds vcp at the level through
+# the meter. Behind a meter into the real filter, the charge that a pulse leaves on the pump's own
+# output capacitance never reaches the meter, and with alternating skews that read the gain about
+# a third low; the model carries that capacitance in C1 and wants the pump's whole charge.
 PUMP_CHARGE = """\
 * hogard_pfd and hogard_cp charge gain near lock, code {code}
 {includes}
@@ -417,10 +525,8 @@ vforce force 0 0
 {codes}
 xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 icp3 force vtap vlo2 vhi2 ib_cp vcp hogard_cp
 vmeter vcp vcpf 0
-xfilter vcpf vctrl 0 hogard_filter
-cvco vctrl 0 {c3:.4e} $ VCO control node, measured at this corner
+vlevel vcpf 0 {{level}}
 cwire_vcp vcp 0 5f
-cwire_vctrl vctrl 0 5f
 cwire_up up 0 3f
 cwire_upb upb 0 3f
 cwire_dn dn 0 3f
@@ -428,8 +534,7 @@ cwire_dnb dnb 0 3f
 cwire_vtap vtap 0 4f
 cwire_ib_cp ib_cp 0 4f
 
-* start at the level with both flip-flops armed and the counter clear
-.ic v(vcpf)={{level}} v(xfilter.nz)={{level}} v(vctrl)={{level}}
+* start with both flip-flops armed and the counter clear
 .ic v(xpfd.xu)={vdd:.4f} v(xpfd.xd)={vdd:.4f} v(xpfd.yu)={vdd:.4f} v(xpfd.yd)={vdd:.4f}
 .ic v(xpfd.k1x)=0 v(xpfd.k2x)=0 v(xpfd.k3x)=0 v(xpfd.k1y)={vdd:.4f} v(xpfd.k2y)={vdd:.4f} v(xpfd.k3y)={vdd:.4f}
 
@@ -465,7 +570,7 @@ def drive_points(edges, period, vdd, ramp=100e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def pump_charge_deck(vdd, includes, code, levels, c3, f_ref, name):
+def pump_charge_deck(vdd, includes, code, levels, f_ref, name):
     period = 1 / f_ref
     ref = 1e-9 + period * np.arange(CHARGE_PERIODS)
     skews = CHARGE_SKEW * np.where(np.arange(CHARGE_PERIODS) % 2 == 0, 1.0, -1.0)
@@ -475,7 +580,7 @@ def pump_charge_deck(vdd, includes, code, levels, c3, f_ref, name):
     return PUMP_CHARGE.format(code=code, includes=includes, options=OPTIONS, vdd=vdd,
                               ref_points=drive_points(ref, period, vdd),
                               fb_points=drive_points(ref + skews, period, vdd),
-                              codes=code_sources("icp", code, 4, vdd), c3=c3, levels=text)
+                              codes=code_sources("icp", code, 4, vdd), levels=text)
 
 
 def charge_run(path, vdd, f_ref):
@@ -506,13 +611,13 @@ def charge_run(path, vdd, f_ref):
     return gain, delay, level
 
 
-def pump_charge(folder, includes, vdd, code, levels, c3, f_ref=160e6):
+def pump_charge(folder, includes, vdd, code, levels, f_ref=160e6):
     """Charge gain near lock (A) and pump delay (s) of one code at each vcp level."""
     name = f"pump_charge{code}"
-    ngspice.run(pump_charge_deck(vdd, includes, code, levels, c3, f_ref, name), folder / name, name)
+    ngspice.run(pump_charge_deck(vdd, includes, code, levels, f_ref, name), folder / name, name)
     results = [charge_run(folder / name / f"{name}_{index}.txt", vdd, f_ref) for index in range(len(levels))]
 
-    # ngspice's meter current flows from vcp into the filter, so up charge reads positive
+    # ngspice's meter current flows from vcp into the holding source, so up charge reads positive
     gains = [result[0] for result in results]
     if not all(gain > 0 for gain in gains):
         raise ngspice.SimulationError("a later feedback edge did not put more charge into the filter")
@@ -729,7 +834,7 @@ xfilter vcp vctrl 0 hogard_filter
 set num_threads=1
 op
 let conductance = i(vshort)
-echo filter_r3 0 $&conductance
+echo filter_r3 0 $&conductance >> figures.txt
 {points}
 rusage time
 .endc
@@ -740,7 +845,7 @@ FILTER_POINT = """\
 ac lin 1 {hertz:g} {hertz:g}
 let re = -real(i(vdrive))
 let im = -imag(i(vdrive))
-echo filter_admittance {index} $&re $&im
+echo filter_admittance {index} $&re $&im >> figures.txt
 destroy all
 """
 
@@ -753,11 +858,11 @@ def filter_values(folder, includes):
 
     name = "filter"
     points = "".join(FILTER_POINT.format(hertz=hertz, index=index) for index, hertz in enumerate(FILTER_HZ))
-    log = ngspice.run(FILTER.format(includes=includes, points=points), folder / name, name)
-    conductance = echoed(log, "filter_r3", 1)[0]
+    figures = run_for_figures(FILTER.format(includes=includes, points=points), folder, name)
+    conductance = echoed(figures, "filter_r3", 1)[0]
     if not conductance > 0:
         raise ngspice.SimulationError("no DC current through R3")
-    admittance = np.array([complex(re, im) for re, im in echoed(log, "filter_admittance", len(FILTER_HZ), 2)])
+    admittance = np.array([complex(re, im) for re, im in echoed(figures, "filter_admittance", len(FILTER_HZ), 2)])
     omega = 2 * np.pi * np.array(FILTER_HZ)
     target = admittance - conductance
 

@@ -177,6 +177,42 @@ class Loop:
             limit = min(t, self.queue[0][0]) if self.queue else t
             self._step(limit)
 
+    def start_locked(self, vctrl, first_feedback, **levels):
+        """Run from the present in lock at vctrl, as a bench's preset does: en set, vctrl_force
+        cleared, the other inputs as given, every filter node at vctrl, the ILFD locked to the
+        VCO's fifth with Adler's steady lag, the PFD idle, and the next clk_fb rise at
+        first_feedback, which must fall within one feedback period from the present."""
+        self.set_inputs(self.now, en=1, vctrl_force=0, **levels)
+        self.advance(self.now)
+        params = self.params
+        self.start_count += 1
+        self.running = True
+        self.nodes = [float(vctrl)] * 3
+        self.up = self.dn = self.hold = self.reset_pending = False
+        self.fb_count = 0
+        self.pump = (False, False, False)
+
+        # the ILFD runs at the VCO's fifth, lagging it by Adler's steady phase
+        vco = self.vco_frequency
+        centre, half = self.ilfd[self.inputs["ilfd_code"]]
+        pull = (vco / params.ilfd_ratio - centre) / half
+        if abs(pull) >= 1:
+            raise ValueError(f"the ILFD does not lock at {vco / 1e6:.1f} MHz with code {self.inputs['ilfd_code']}")
+        ilfd = vco / params.ilfd_ratio
+        edge = first_feedback - params.divider_delay
+        ahead = (edge - self.now) * ilfd
+        if not 0 < ahead <= params.div4_ratio:
+            raise ValueError("the first clk_fb rise must fall within one feedback period, after the divider delay")
+
+        # the ILFD edge that makes clk_fb crosses phase 1, and the divide-by-4 counts to it
+        self.ilfd_phase = 1 - ahead
+        self.div4_count = (CLK_FB_COUNT - math.ceil(ahead)) % params.div4_ratio
+        self.vco_phase = params.ilfd_ratio * (self.ilfd_phase + math.asin(pull) / (2 * math.pi))
+        self._emit(self.now, "fb_state", DIV4_STATES[self.div4_count])
+        self.monitor_next = None
+        if self.inputs["mon_en"]:
+            self._monitor_start()
+
     def shift_feedback(self, cycles):
         """Move the feedback phase ahead by cycles of clk_fb, the ILFD staying locked: whole ILFD
         cycles move the divide-by-4's count, the rest moves the ILFD and the VCO together."""

@@ -151,3 +151,63 @@ def test_drive_points_rise_at_each_edge():
     assert np.interp(7.25e-9, times, volts) == pytest.approx(0.9)
     assert np.interp(2e-9, times, volts) == pytest.approx(1.8)
     assert np.interp(5e-9, times, volts) == pytest.approx(0.0)
+
+
+def test_stepped_levels_change_after_each_hold():
+    ends = [2e-6, 3e-6, 4e-6]
+    values = [float(value) for value in blocks.stepped([0, 1, 1, 0], ends, 1.8).split()]
+    times, volts = np.array(values[0::2]), np.array(values[1::2])
+    assert np.interp(1.9e-6, times, volts) == pytest.approx(0.0)
+    assert np.interp(2.5e-6, times, volts) == pytest.approx(1.8)
+    assert np.interp(3.5e-6, times, volts) == pytest.approx(1.8)
+    assert np.interp(4.5e-6, times, volts) == pytest.approx(0.0)
+
+
+def test_code_currents_read_each_hold_and_fail_on_a_current_still_moving():
+    ends, _ = blocks.code_ends(3)
+    time = np.linspace(0, ends[-1], 20001)
+    steps = np.array([100e-6, 250e-6, 180e-6])
+    current = steps[np.clip(np.searchsorted(ends, time), 0, 2)]
+    assert blocks.code_currents(time, current, ends) == pytest.approx([100e-6, 250e-6, 180e-6], abs=1e-9)
+
+    # 1 uA a microsecond of drift in the last code must not pass
+    drifting = current + np.where(time > ends[1], 1.0 * (time - ends[1]), 0.0)
+    with pytest.raises(SimulationError):
+        blocks.code_currents(time, drifting, ends)
+
+
+def test_window_mean_interpolates_its_ends_and_refuses_a_window_outside():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 2.0])
+    assert blocks.window_mean(time, value, 0.5, 1.5) == pytest.approx(1.75)
+    with pytest.raises(SimulationError):
+        blocks.window_mean(time, value, 1.0, 3.0)
+
+
+def test_nodeset_turns_initial_conditions_into_node_sets(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8\n.ic v(xcp.dump) = 0.8461\n")
+    text = blocks.nodeset(path).read_text().splitlines()
+    assert text == [".nodeset v(vdd) = 1.8", ".nodeset v(xcp.dump) = 0.8461"]
+    empty = tmp_path / "empty.txt"
+    empty.write_text("* nothing\n")
+    with pytest.raises(SimulationError):
+        blocks.nodeset(empty)
+
+
+def test_run_for_figures_reads_the_echo_file_and_fails_without_it(tmp_path):
+    deck = """* figures of a divider
+v1 a 0 1.8
+r1 a b 1k
+r2 b 0 2k
+.control
+op
+let half = v(b)
+echo divider 0 $&half >> figures.txt
+.endc
+.end
+"""
+    text = blocks.run_for_figures(deck, tmp_path, "divider")
+    assert blocks.echoed(text, "divider", 1) == pytest.approx([1.2])
+    with pytest.raises(SimulationError):
+        blocks.run_for_figures(deck.replace(" >> figures.txt", ""), tmp_path, "silent")

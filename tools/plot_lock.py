@@ -16,15 +16,17 @@ from hogard import measure, ngspice  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: plot_lock.py WAVE VDD PNG TITLE")
+    if len(sys.argv) not in (5, 6):
+        sys.exit("usage: plot_lock.py WAVE VDD PNG TITLE [FB_SHIFT_PS]")
     wave = ngspice.read_table(sys.argv[1])
     vdd = float(sys.argv[2])
+    shift = float(sys.argv[5]) * 1e-12 if len(sys.argv) == 6 else 0.0
     t = wave["time"]
 
-    # offset of each feedback edge from its reference edge
+    # offset of each feedback edge from its reference edge; a settling run's ramped clk_fb runs
+    # early by the shift that its bench printed
     ref = measure.crossings(t, wave["v(xpll.ref)"], vdd / 2)
-    fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(clk_fb)"], vdd / 2) + shift
     ref = ref[(ref > fb[0] - 3e-9) & (ref < fb[-1] + 3e-9)]
     offsets = measure.edge_offsets(ref, fb)
 
