@@ -102,28 +102,115 @@ Findings of the second review
      - major
      - Two comparators in the pump stop the up current above V_hi' and the down current
        below V_lo' while the loop is closed, so vctrl never leaves the range that calibration
-       tested.
-     - Now: the clamp testbench holds up on at the largest pump current, then runs the
-       feedback 25 % fast, and the project rows clamp_high and clamp_low hold the excursion
-       past V_hi' and V_lo' to 100 mV. vctrl peaks 92, 95 and 83 mV above V_hi' at tt, ss and
-       ff, at least 0.26 V below the rail. Later: pump clipping and ILFD slip in the model,
-       and a cold start over a full cycle of initial phases (the model is not built yet).
+       tested. The loop model clips the pump at V_lo' and V_hi' and lets the ILFD slip outside
+       its lock range.
+     - The clamp bench's rows clamp_high and clamp_low at tt, ss and ff. The model bench's
+       row release_unlocked (acquisition from V_mid at 8 feedback phases at each of 156, 160
+       and 164 MHz), and its lock time, which runs the logic's cold start at 8 initial
+       feedback phases at each reference and fails on any start that does not lock.
    * - R2
      - The frequency self-test accepted 160 plus or minus 2 counts of clk_mon over 256
        reference cycles, which passes a VCO-to-reference ratio of 20.2 (32 MHz off).
      - major
      - The self-test counts over 16384 reference cycles and accepts 10240 plus or minus 1,
        which fits the 16-bit FREQ register and rejects 20.02.
-     - Later: a logic case with a ratio of 20.02 (the logic is not built yet).
+     - The logic bench's cases bist_ratio_19, bist_ratio_21, bist_ratio_20_02 (each sets
+       freq_fail) and bist_ratio_20 (does not).
    * - R3
      - The register table gave consecutive addresses 0x0 to 0x5 to 16-bit registers on a
        byte-addressed APB port, so a host on a 32-bit bus could not reach STATUS, CAL, FREQ
        or GAIN.
      - major
      - paddr is a byte address and the registers sit at 0x00, 0x04, 0x08, 0x0C, 0x10 and
-       0x14.
-     - Later: the logic bench reads every register at its byte address (the logic is not
-       built yet).
+       0x14. An access elsewhere reads 0 and changes nothing.
+     - The logic bench's case registers, which writes and reads every register at its byte
+       address and an unused address.
+
+Findings of the review of the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - The VCO's varactor levels sat behind 41 to 45 kOhm and 2 pF, so band 3 at 0.45 V (tt)
+       still rose 0.13 MHz a nanosecond at 150 ns, while the benches read 7 to 13 ns after
+       start-up.
+     - blocker
+     - Low-Vt followers drive the varactor levels, the fixed capacitors get their own channel
+       node, and the varactor gate resistors are 10 kOhm, so a tuning point settles within
+       1 MHz in a few nanoseconds. Every bench that reads a frequency reads two late windows
+       and fails when they differ by more than 1 MHz.
+     - The vco bench at tt, ss and ff, whose every tuning point passes the two-window test.
+       ``make vco-settling`` runs 300 ns at three bands: within 0.81 and 0.48 MHz of the end
+       at tt and ss, and 1.19 MHz at ff, which stays listed as vco_settle_ff.
+   * - R5
+     - The pump's charge gain near lock was 440 to 589 uA at ss against 300 uA, the
+       calibration assumed a nominal 15 uA step, and the VCO's control node was 636 to 861 fF,
+       not 0.5 pF, so the phase margin fell to 34 to 45 degrees at ss.
+     - blocker
+     - The PFD's pulse memory, the pump's steering drives, its servo's charge and its output
+       conductance were corrected at their causes. The filter was chosen for the measured
+       control node (C1 0.2 pF, R2 9.5 kOhm, C2 55 pF, R3 1 kOhm). The pump bench drives the
+       pump from hogard_bias into the real filter and control node.
+     - The model bench's rows bandwidth and phase_margin at tt, ss and ff, over every band
+       that holds part of the output range and the pump code that calibration chooses there.
+       The pump bench's row charge_gain, which still fails at V_lo (listed).
+   * - R6
+     - With vcp held and no loop, the VCO drifted about 98 ps of feedback phase over the 10
+       reference cycles of the transistor check, which nearly cancelled its 100 ps lead, so
+       the check passed with no loop gain.
+     - major
+     - The check runs the same window open loop and closed loop from the same operating
+       point. The correction (closed-loop change of the edge offset less the open-loop
+       change) must be at least half of the model's prediction and larger than the open-loop
+       drift.
+     - The loop bench at tt, ss and ff prints check_correction_ps, check_predicted_ps and
+       check_drift_ps, and fails when either test fails.
+   * - R7
+     - The settling run's phase model used a fixed 730 fF control node, no ILFD pole, no
+       divider delay, an unsettled tuning law and 160 MHz only.
+     - major
+     - The loop bench fits the phase model at its corner from that corner's runs (settled
+       tuning law, control node against vctrl, ILFD tracking pole, divider delay and the
+       varactors' lag), and runs it at the lock point where the model predicts the least
+       phase margin.
+     - The loop bench's row model_agreement at tt, ss and ff.
+   * - R8
+     - CI took 59 minutes on eight cores, and a later machine may have two.
+     - major
+     - The vco bench reads each tuning point in 4.6 ns, the loop bench measures only its lock
+       points, and long sweeps are make targets outside CI.
+     - The sum of cpu_s and the wall time of the final CI run are in the README.
+   * - R9
+     - The coil held Q at 11.8, while it spans 10 to 12.
+     - major
+     - hogard_coil takes Q as a parameter. ss runs Q 10, the weakest tank, and tt and ff run
+       Q 12, which leaves less margin on cover_low, band_overlap and the divide-by-32.
+     - The vco bench at tt, ss and ff (start-up, swing and the frequency rows) at the corner's
+       Q, and the comparison runs at Q 10 and 12 in the coil's failure note.
+   * - R10
+     - The pump drew 25.6 uA with en low, the ilfd and dividers benches fed no row, and the
+       dcm bench drove the monitor from two inverters.
+     - minor
+     - The pump's disabled current was traced and mended. The ilfd and dividers benches feed
+       project rows. The dcm bench drives the monitor from the VCO and buffer with
+       bench-only bias offsets that set 45, 50 and 55 % at the pin.
+     - The rows pump_off_current, ilfd_lock_range, ilfd_code_step, ilfd_tracking_pole,
+       ilfd_free_running, ilfd_power, ilfd_top_output, div4_top, divider_power and dcm_error.
+   * - R11
+     - ``make lock`` ended in an error after the whole loop had locked, because the loop
+       bench printed no agreement_pct in its whole form.
+     - minor
+     - The whole form prints agreement_pct against the model, and ``make lock`` writes the
+       lock plot.
+     - ``make lock`` at tt, whose figures the datasheet gives.
 
 Measured CPU time
 -----------------
