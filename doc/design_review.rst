@@ -215,9 +215,8 @@ Findings of the review of the first loop
 Measured CPU time
 -----------------
 
-Each bench prints its own cpu_s. The figures below are from the development runs named in the
-README and, for the loop bench, from the CI run of commit 336ed47. Other runs shared the eight
-cores, so they read somewhat high. The whole CI run took 59 minutes on eight cores. A bench with
+Each bench prints its own cpu_s. The figures below are from the CI run of commit 08fbe37 on this
+machine, which ran eight benches at a time on eight cores, so they read somewhat high. A bench with
 mismatch samples runs once for each sample.
 
 .. list-table::
@@ -230,54 +229,64 @@ mismatch samples runs once for each sample.
      - ff (s)
      - Note
    * - loop
-     - 2512
-     - 2321
-     - 2429
-     - Two-run form. The whole transistor loop at tt takes about three CPU hours, so it is a
-       make target (``make lock``) and not part of CI.
+     - 885
+     - 868
+     - 1053
+     - Two-run form: block runs at the lock points, settling run, and the open and closed
+       transistor runs. The whole transistor loop at tt is ``make lock``, outside CI.
+   * - model
+     - 466
+     - 532
+     - 454
+     - Block runs, the logic's 24 cold starts, and at ss the jitter estimate.
    * - vco
-     - 1834
-     - 1508
-     - 1495
+     - 363
+     - 333
+     - 374
      - Eight tuning curves, the ILFD map, chirped lock edges at the kept codes and the
-       divide-by-32 chirp. Over the plan's 10 minutes.
+       divide-by-32 chirp.
    * - dcm
-     - 110 to 115
-     - 117 to 120
-     - 105 to 113
+     - 21 to 29
+     - 19 to 24
+     - 31 to 40
      - For each of 8 mismatch samples.
    * - pump
-     - 155
-     - 164
-     - 192
+     - 122
+     - 109
+     - 208
+     - Over the plan's 200 s at ff (listed).
+   * - ilfd
+     - 88
+     - 62
+     - 90
      -
    * - clamp
-     - 116
-     - 116
-     - 199
+     - 42
+     - 44
+     - 70
      -
    * - pfd
-     - 114
-     - 105
-     - 104
+     - 52
+     - 44
+     - 54
      -
-   * - ilfd
-     - 110
-     -
-     -
-     - tt from an earlier run of the same netlist.
    * - dividers
-     - 72
+     - 45
+     - 40
+     - 43
+     -
+   * - logic
+     - 68
      -
      -
-     - tt from an earlier run of the same netlist.
+     - Runs once, with no transistor corner.
    * - bias
-     - 9
-     - 10
-     - 8
+     - 5
+     - 5
+     - 5
      -
    * - buffer
-     - 2 to 3
-     - 2 to 3
-     - 2 to 3
+     - 1 to 2
+     - 2
+     - 1 to 2
      - For each of 12 mismatch samples.

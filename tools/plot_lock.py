@@ -32,7 +32,9 @@ def main():
 
     print(f"plotting {ref.size} reference cycles", flush=True)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
-    top.plot(t * 1e6, wave["v(xpll.vctrl)"], linewidth=0.6)
+    # stop at the last reference edge, since the run's reference ends there and the PFD then pumps down
+    keep = t <= ref[-1]
+    top.plot(t[keep] * 1e6, wave["v(xpll.vctrl)"][keep], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
     bottom.plot(ref * 1e6, offsets * 1e12, ".", markersize=2)

@@ -4,109 +4,158 @@ HOGARD is a 3.2 GHz integer-N clock synthesizer IP for the sampling clock of a h
 SKY130 1.8 V chip. It multiplies a 156 to 164 MHz reference by 20 with a type-II charge-pump loop
 around a pMOS cross-coupled LC oscillator. The first divider is an injection-locked five-stage ring
 that divides by 5, so no prescaler runs at the oscillator frequency, and a TSPC divide-by-4 follows
-it. The IP calibrates its own band, divider bias and pump current at start-up, and it carries a
-frequency monitor (divide-by-32) and a duty-cycle monitor whose results the host reads over APB.
-Every analog block is a hand-written SPICE subcircuit of kit devices under `spice/`.
+it. Its logic (hogard_ctrl) calibrates the band, the divider's bias and the pump current at
+start-up, watches lock and the reference, and runs a frequency and a duty-cycle self-test whose
+results the host reads over APB. Every analog block is a hand-written SPICE subcircuit of kit
+devices under `spice/`, and the logic is SystemVerilog under `rtl/`.
 
 ```
  ref_in ──► refdiv ──ref──► PFD ──up/dn──► pump ──vcp──► filter ──vctrl──► VCO ══ coil
               │ clk_half         ▲  cp_hold                                  │ tank
               ▼                  │                                           ├──► buffer ──► clk_out (30 fF)
-            logic ◄──────────────┼── clk_fb, fb_state ◄── ÷4 ◄── ILFD ÷5 ◄──┤
-              ▲  ◄── clk_mon ◄── ÷32 ◄───────────────────────────────────────┘
-              └───── dcm_out ◄── duty monitor ◄── clk_out
+        hogard_ctrl ◄────────────┼── clk_fb, fb_state ◄── ÷4 ◄── ILFD ÷5 ◄──┤
+          ▲   ▲ APB  ◄── clk_mon ◄── ÷32 ◄───────────────────────────────────┘
+          │   └───── dcm_out ◄── duty monitor ◄── clk_out
+          └── codes, vctrl_force, vctrl_sel, monitor controls
 ```
 
 ## Results
 
-The table gives the state of every row of the specification. Schematic figures come from the
-transistor netlists with junction areas and estimated wire loads, and no block is drawn yet. Each
-figure names the run that made it. `signoff run` measures them again in every CI run and writes them
-to `build/signoff/hogard/report.json`.
+The tables give the state of every row of the specification and of the project's own rows. Every
+figure comes from the schematic (transistor netlists with junction areas and estimated wire
+loads), from the loop model built from schematic runs at the same corner, or from the RTL, as the
+source column says. All of them come from one run, the CI run of commit 08fbe37 on this machine
+(`signoff run signoff/hogard.toml -j 8`, verdict SIGNOFF OPEN), whose netlists, benches and RTL are
+those of this release, unless the row names another.
+`signoff run` measures them again in every CI run and writes them to
+`build/signoff/hogard/report.json`.
 
-| Row | Limit | Result | Source and run |
-|---|---|---|---|
-| cover_low | at most 3120 MHz | 2991.7, 2866.4 and 3111.1 MHz at tt, ss and ff | schematic, vco bench, development run vco3 |
-| cover_high | at least 3280 MHz | 3500.6, 3355.3 and 3626.9 MHz at tt, ss and ff | schematic, vco bench, development run vco3 |
-| band_span | 80 to 150 MHz | 102.1 to 136.0 MHz over all bands and corners | schematic, vco bench, development run vco3 |
-| band_overlap | at least 0.333 | 0.384 or more (ss) | schematic, vco bench, development run vco3 |
-| ilfd_margin_low | at least 20 MHz | 105.4 MHz or more (ss) | schematic, vco bench, development run vco3 |
-| ilfd_margin_high | at least 20 MHz | 151.3 MHz or more (ss) | schematic, vco bench, development run vco3 |
-| div32_margin | at least 10 % | 39.7 % or more (ss) | schematic, vco bench, development run vco3 |
-| ref_spur | at most -40 dBc (stretch -45) | -62.1, -57.8 and -63.0 dBc at tt, ss and ff | schematic, pump bench, development run v2 |
-| duty | 45 to 55 %, 3 sigma of 12 samples | 47.5 to 52.7 % over all corners | schematic, buffer bench, development run v2 |
-| dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.60, -0.59 and -0.54 % at tt, ss and ff | schematic, dcm bench, development runs final_tt, final_ss and final_ff |
-| power | at most 40 mW at tt | 12.07 mW at tt | schematic, loop bench transistor run, CI run of commit 336ed47 |
-| lock_typical | at most 10 ps at tt | 0.38 ps at tt (static phase -1.30 ps) | schematic, loop bench settling run, CI run of commit 336ed47 |
-| lock_corners | at most 10 ps, every corner | 0.38, 0.33 and 0.02 ps at tt, ss and ff, with 200 VCO cycles in 10 reference cycles in each transistor run | schematic, loop bench settling and transistor runs, CI run of commit 336ed47 |
-| lock_time, bandwidth, phase_margin, jitter, model_agreement | as specified | not measured, the loop model is not built yet | model |
-| logic_failures, logic_cases | 0 failures, 6 cases | not measured, the logic is not built yet | RTL |
-| flow_violations and slack rows | 0 violations, no negative slack | not measured, the logic is not built yet | routed logic |
-| ilfd_area | reported | not measured, the ILFD is not drawn yet | extracted layout |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| cover_low | at most 3120 MHz | 2965.7 MHz | 2840.1 MHz | 3080.4 MHz | schematic, vco bench |
+| cover_high | at least 3280 MHz | 3460.3 MHz | 3318.9 MHz | 3588.0 MHz | schematic, vco bench |
+| band_span | 80 to 150 MHz | 115.5 to 116.8 MHz | 95.6 to 98.4 MHz | 132.2 to 134.4 MHz | schematic, vco bench |
+| band_overlap | at least 0.333 | 0.464 or more | 0.351 or more | 0.536 or more | schematic, vco bench |
+| ilfd_margin_low | at least 20 MHz | 170.3 MHz or more | 150.7 MHz or more | 150.6 MHz or more | schematic, vco bench |
+| ilfd_margin_high | at least 20 MHz | 160.5 MHz or more | 111.4 MHz or more | 128.4 MHz or more | schematic, vco bench |
+| div32_margin | at least 10 % | 74.4 % | 38.5 % | 131.4 % | schematic, vco bench |
+| lock_time | at most 50 us | 31.26 us | 31.67 us | 32.49 us | model with the RTL, 24 cold starts a corner |
+| bandwidth | 2.5 to 6 MHz | 2.99 to 3.70 MHz | 3.13 to 3.39 MHz | 3.13 to 3.58 MHz | model |
+| phase_margin | at least 50 deg | 66.7 deg or more | 66.0 deg or more | 68.0 deg or more | model |
+| jitter | at most 1.5 ps (stretch 1.2) | | 1.326 ps | | model, an estimate |
+| ref_spur | at most -40 dBc (stretch -45) | -66.9 dBc | -66.2 dBc | -67.9 dBc | schematic, pump bench |
+| duty | 45 to 55 %, 3 sigma of 12 samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | schematic, buffer bench |
+| dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | schematic, dcm bench |
+| power | at most 40 mW at tt | 14.29 mW | | | schematic, loop bench transistor run |
+| lock_typical, lock_corners | at most 10 ps | 2.69 ps | 0.29 ps | 3.05 ps | schematic, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
+| model_agreement | at most 20 % | 4.64 % | 4.03 % | 2.89 % | model against the schematic settling run |
+| logic_failures, logic_cases | 0 failures, at least 6 cases | 0 failures in 12 cases | | | RTL, logic bench |
+| flow_violations and slack rows | 0 violations, no negative slack | not measured, the flow is not built yet | | | routed logic |
+| ilfd_area | reported | not measured, the ILFD is not drawn yet | | | extracted layout |
 
-The project adds its own rows for the design review's fixes.
+The project adds its own rows for the design review's fixes and the blocks' budgets.
 
-| Row | Limit | Result | Source and run |
-|---|---|---|---|
-| icp_r2_ratio | 0.3072 to 0.3262 | 0.3152 to 0.3160 | schematic, bias bench, development run v2 |
-| reset_pulse | 150 to 250 ps | 199.6 to 214.2 ps | schematic, pfd bench, development run v2 |
-| static_offset | -32 to 32 ps | -23.4 to -10.3 ps at V_lo, V_mid and V_hi | schematic, pump bench, development run v2 |
-| hold_step | at most 100 mV | 71.0, 94.4 and 62.9 mV at tt, ss and ff | schematic, pump bench, development run v2 |
-| clamp_high | -200 to 100 mV | 91.8, 94.9 and 82.5 mV at tt, ss and ff | schematic, clamp bench, development run v2 |
-| clamp_low | -200 to 100 mV | 51.1, 25.9 and 62.5 mV at tt, ss and ff | schematic, clamp bench, development run v2 |
-
-The development runs are `signoff sim` runs of one bench at the three corners. Run vco3 was made on
-commit c602cdb and run v2 on commit 162edfd, whose netlists are the same as this release's for those
-benches.
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| icp_r2_ratio | 0.3072 to 0.3262 | 0.3162 | 0.3179 | 0.3153 | schematic, bias bench |
+| reset_pulse | 150 to 250 ps | 190.8 ps | 219.1 ps | 165.3 ps | schematic, pfd bench |
+| static_offset | -32 to 32 ps | -10.3 to -7.7 ps | -18.2 to -15.6 ps | -6.6 to -6.0 ps | schematic, pump bench |
+| hold_step | at most 100 mV | 43.5 mV | 73.7 mV | 44.5 mV | schematic, pump bench |
+| pump_off_current | at most 1 uA | 0.013 uA | 0.246 uA | 0.003 uA | schematic, pump bench |
+| charge_gain | -3 to 3 % | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | schematic, pump bench, not met (listed) |
+| clamp_high | -200 to 100 mV | 30.1 mV | -105.9 mV | 47.6 mV | schematic, clamp bench |
+| clamp_low | -200 to 100 mV | 64.1 mV | 24.2 mV | 61.8 mV | schematic, clamp bench |
+| force_settle | at most 390 ns | 100.0 ns | 87.7 ns | 64.1 ns | schematic, clamp bench |
+| release_unlocked | 0 | 0 | 0 | 0 | model, 24 releases a corner |
+| vco_slope | at most 8 % | 7.5 % | 6.4 % | 6.8 % | schematic, vco bench |
+| ilfd_lock_range | at least 11 % | 14.6 % | 12.1 % | 15.4 % | schematic, ilfd bench |
+| ilfd_code_step | at most 5 % | 3.68 % | 3.52 % | 3.91 % | schematic, ilfd bench |
+| ilfd_tracking_pole | at least 23 MHz | 46.9 MHz | 37.6 MHz | 45.6 MHz | schematic, ilfd bench |
+| ilfd_free_running | 608 to 672 MHz at tt | 644.2 MHz | | | schematic, ilfd bench |
+| ilfd_power | at most 2 mW at tt | 1.56 mW | | | schematic, ilfd bench |
+| ilfd_top_output | at most 1000 MHz | 782.1 MHz | 741.6 MHz | 822.4 MHz | schematic, ilfd bench |
+| div4_top | at least 1.3 | 4.72 | 3.64 | 5.87 | schematic, dividers bench |
+| divider_power | at most 500 uW at tt | 337.3 uW | | | schematic, dividers bench |
 
 Rows not yet met, and the parts of the specification not built yet, are listed with their reasons
-in `signoff/pending`, which CI prints.
+in `signoff/pending`, which CI prints. The charge gain at V_lo is out of reach with this pump after
+three recorded attempts.
+
+The whole transistor loop at tt (`make lock` on commit 619d0eb, whose netlists are this release's)
+locked with a lock error of 0.95 ps and a static phase of -14.61 ps at 14.05 mW, with exactly 640
+VCO cycles in the last 32 reference cycles (schematic). The model's response to the same 1 ns step
+stays within 5.69 % of the step of it. The run took 4943 CPU-s.
+
+The CI run took 41 minutes 49 seconds of wall time on eight cores and 145 CPU-minutes in all (user
+and system time of `.ci/run`, the three planted faults included). The benches' own cpu_s add up to
+121 CPU-minutes for the rows and 24 CPU-minutes for the faults, of which the filter fault's three
+model runs take 22. The loop bench takes 868 to 1053 CPU-s a
+corner, the model bench 454 to 532 s and the vco bench about 360 s.
+
+Three faults are planted as patches on a copy of the project, each a slip that a designer could
+make, and CI checks that each is caught: R2's strip length a decimal place off in the loop filter
+(caught by phase_margin, 20.6 to 28.6 degrees on the patched copy at tt, ss and ff in the same CI
+run), a bias servo strip typed on the wrong tap (caught by icp_r2_ratio), and the duty self-test's
+chopper starting in the wrong state (caught by the logic bench).
 
 ## Tools
 
-You need ngspice 45, Python 3.11 with `venv`, GNU make and the `signoff` command. `signoff` is the
-project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list. The PDK is sky130A under
-`$PDK_ROOT`.
+You need ngspice 45, Icarus Verilog 13, Python 3.11 with `venv`, GNU make and the `signoff`
+command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list. The PDK is sky130A under `$PDK_ROOT`. The Python environment (numpy, scipy, matplotlib,
+pytest, python-control and cocotb) is set up by make in `.venv`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the whole transistor loop at tt for 2 us from its presets with a 1 ns reference phase step, prints its figures and writes `doc/img/lock_transient.png` |
 | `make test` | Runs the measurement tests and the whole `signoff run`, prints `signoff/pending`, and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make lock` | Runs the whole transistor loop at tt for 2 us from its presets with a 1 ns reference phase step, prints its figures with the model's agreement, and writes `doc/img/lock_transient.png` |
+| `make crossings` | Runs each block's shortest bench at the crossing corners and writes `doc/crossings.md` |
+| `make vco-settling` | Runs the VCO for 300 ns after start-up and after a control step at tt, ss and ff |
 
-Both set up their own Python environment in `.venv` on a fresh machine. `make lock` takes about
-three CPU hours, because the whole loop on transistors runs at 50 time steps a VCO cycle. For that
-reason the loop bench in `make test` uses the two-run form described under "Loop bench".
+`make test` and `make lock` are the two commands of a fresh machine, and both set up their own
+Python environment. `make lock` takes about 5000 CPU-s. The other two targets are sweeps outside
+CI whose results are recorded in `doc/crossings.md` and in the VCO's failure notes.
 
-## Loop bench
+## Benches
 
-The loop bench (`benches/loop.py`) first measures its presets on the corner's netlists: the ILFD
-code from two free-running runs of the divider, the band by a binary search on the VCO frequency
-at V_mid, the tuning curve of that band at V_lo, V_mid and V_hi, the control voltage that puts the
-VCO at 20 times the reference, and the pump code from the measured gain. For these runs a bench
-source holds the pump output (vcp), as the pump's forcing switches do, so the VCO sees the filter's
-R3 as it does in the loop. Every open-loop run starts from its own source-stepped operating point.
+The model bench and the loop bench are one script, `benches/pll.py`. As the model bench it measures
+every block at the corner through ngspice (tuning laws of the bands that hold part of 3.12 to 3.28
+GHz, read from two late windows, the control node, the filter, the pump's DC current, output
+admittance and charge gain, the ILFD's free-running map, tracking pole and lock edges, and the
+dividers' delay) and builds the loop model of `model/` from them. It prints the bandwidth and phase
+margin of the sampled loop at every lock point that calibration reaches, an acquisition sweep from
+V_mid, the lock time of the logic's own cold start (the cocotb bench run at 8 initial phases at
+each reference with this corner's parameters) and, at ss, the jitter estimate.
 
-In the two-run form, a settling run keeps the bias, reference divider, PFD, pump and filter on
-transistors and replaces the oscillator and dividers by a phase model of the measured tuning curve.
-It steps the reference phase by 1 ns and runs for 2 us. `lock_error_ps` and `static_phase_ps` come
-from its last 32 reference cycles. A second run on transistors alone starts in lock. It starts
-from the operating point of an open-loop run whose feedback edges place the reference, holds vcp
-through a bench switch until 1 ns before the first reference edge that is moved 100 ps ahead, and
-runs 10 reference cycles from there. It must show exactly 200 VCO cycles in those cycles and a
-correction of the right sign, or the bench fails. `power_mw` comes from that run. Set
-`HOGARD_LOOP=whole` for the whole transistor run, which `make lock` does.
+As the loop bench it measures only the lock points that calibration reaches, picks the one with
+the least phase margin in the model, and runs two transistor decks there. The settling run keeps the
+bias, reference divider, PFD, pump and filter on transistors and replaces the oscillator and
+dividers by a phase model fitted at the corner (settled tuning law, control node against vctrl,
+ILFD tracking pole, divider delay and the varactors' lag). It steps the reference phase by 1 ns and
+runs for 2 us, and the model's response to the same reference edges gives `agreement_pct`. The
+transistor check then runs the whole synthesizer on transistors for 10 reference cycles from lock,
+once with vcp held (open loop) and once closed with the reference 1 ns ahead. The closed run must
+make exactly 200 VCO cycles, and its correction must be at least half of the model's prediction and
+larger than the open run's drift, or the bench fails. Set `HOGARD_LOOP=whole` for the whole
+transistor loop, which `make lock` does.
+
+The logic bench (`benches/logic/run.py`) runs hogard_ctrl under Icarus with cocotb, around the
+time-domain loop model, through every case of the specification, and prints `failures` and
+`cases`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `hogard_pll.spice` that wires them |
-| `benches/` | Testbenches, as ngspice decks or Python command benches |
-| `benches/dev/` | Development loop with behavioural stand-ins, outside every sign-off row |
+| `rtl/` | hogard_ctrl, one module a file, and the generated pump-code rule |
+| `model/` | The loop model: parameters, tuning law, sampled gain, time-domain loop, calibration, acquisition, block measurements and the jitter estimate |
+| `benches/` | Testbenches, as ngspice decks, Python command benches and the cocotb logic bench |
 | `hogard/` | Simulation runner and measurement code used by the benches |
+| `tools/` | Plot generators, the pump-code rule generator and the crossing-corner runner |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code |
-| `doc/` | Datasheet, design review, design failure notes and plots |
+| `tests/` | Tests of the measurement code and the model, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Datasheet, design review, crossing corners, design failure notes and plots |

@@ -3,12 +3,13 @@
 HOGARD is a 3.2 GHz integer-N clock synthesizer for the sampling clock of an ADC on a SKY130 1.8 V
 chip. It multiplies a 156 to 164 MHz reference by exactly 20 and drives a 30 fF clock pin. The
 feedback divider starts with an injection-locked ring that divides by 5, followed by a TSPC
-divide-by-4. Logic clocked at half the reference calibrates the oscillator band, the ILFD bias and the
-pump current at start-up, watches lock, and runs a frequency and a duty-cycle self-test.
+divide-by-4. Its logic, clocked at half the reference, calibrates the oscillator band, the ILFD bias
+and the pump current at start-up, watches lock and the reference, and runs a frequency and a
+duty-cycle self-test that you start and read over APB.
 
-Every figure below says whether it comes from the schematic, the model or the extracted layout, and
-names its run. No block is drawn yet, and the logic and the loop model are not built yet, so their
-figures are marked as not measured.
+Every figure below says whether it comes from the schematic (transistor netlists of kit devices
+with junction areas and estimated wire loads), from the loop model or from the RTL, and names its
+run. No block is drawn yet, so no figure comes from an extracted layout.
 
 ## Operating conditions
 
@@ -19,6 +20,14 @@ figures are marked as not measured.
 | Reference frequency | 156 | 160 | 164 | MHz |
 | Output frequency (20 times the reference) | 3120 | 3200 | 3280 | MHz |
 | Clock pin load | | 30 | | fF |
+| Coil quality factor at 3.2 GHz | 10 | | 12 | |
+
+The sign-off corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and
+ff (1.89 V, -40 °C, resistors and capacitors low). The coil's loss rises with temperature, so ss
+runs the weakest tank (Q 10) and tt and ff run Q 12, which leaves less margin on the lowest
+frequency reached, the band overlap and the divide-by-32. The crossing corners, where process,
+supply, temperature and passives cross, are run outside CI and recorded in the crossing-corner
+document, with what still fails there.
 
 ## Ports
 
@@ -28,14 +37,15 @@ figures are marked as not measured.
 | ref_in | in | Reference, 156 to 164 MHz, CMOS levels |
 | clk_out | out | ADC clock, 30 fF |
 | coil_p, coil_n, coil_ct | analog | To the coil, centre tap at vss |
-| en | in | Powers the bias, VCO and pump |
-| band[2:0], ilfd_code[3:0], icp_code[3:0] | in | Calibration codes, band 0 is the lowest frequency |
-| vctrl_force, vctrl_sel[2:0] | in | Pump off and vctrl held at a tap (V_lo', V_lo, V_mid, V_hi, V_hi') |
-| mon_en, dcm_en, dcm_tap[5:0], dcm_chop, dcm_clk | in | Monitor controls |
-| clk_half, clk_fb, fb_state[1:0], clk_mon, cp_hold, dcm_out | out | To the logic |
+| por_n | in | Power-on reset of the logic, asynchronous, active low |
+| pclk, presetn, psel, penable, pwrite, paddr[4:0], pwdata[15:0] | in | APB host port, in the host's clock domain |
+| prdata[15:0], pready | out | APB read data and ready (always high) |
+| lock | out | High while the loop is locked. Falls without a clock when the reference is lost |
+| irq | out | High while STATUS.lol or STATUS.ref_lost is set |
 
-The host port is APB (pclk, presetn, psel, penable, pwrite, paddr[4:0], pwdata[15:0], prdata[15:0],
-pready) in the host's clock domain, so that status can be read while the reference is missing.
+The analog core and the logic meet at internal ports (band, ilfd_code, icp_code, vctrl_force,
+vctrl_sel, en and the monitor controls from the logic, and clk_half, clk_fb, fb_state, clk_mon,
+cp_hold and dcm_out to it). APB runs on pclk, so status can be read while the reference is missing.
 
 The forcing taps are fixed fractions of vdd.
 
@@ -49,73 +59,179 @@ The forcing taps are fixed fractions of vdd.
 
 ## Registers
 
-paddr is a byte address. Each register is 16 bits wide and sits at a 32-bit word address, so that a
-host on a 32-bit bus reaches every register with aligned accesses. The logic that holds these
-registers is not built yet.
+paddr is a byte address. Each register is 16 bits wide and sits at a 32-bit word address. Bits not
+listed read 0 and ignore writes. An access to any other address, including an unaligned one, reads
+0 and changes nothing. pready is always high, so every access takes two pclk cycles.
 
-| Address | Name | Contents |
-|---|---|---|
-| 0x00 | CTRL | en, start, bist_freq, bist_duty, manual codes |
-| 0x04 | STATUS | locked, lol and ref_lost (sticky, write 1 to clear), busy, cal_error[1:0], freq_fail |
-| 0x08 | CAL | band, ilfd_code, icp_code (written only in manual mode) |
-| 0x0C | FREQ | last clk_mon count of the frequency self-test |
-| 0x10 | DUTY | measured duty, 0.25 % steps from 40 % |
-| 0x14 | GAIN | gain count difference between V_hi' and V_lo' |
+| Address | Name | Bits | Field | Access | Reset | Description |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | en | RW | 1 | Powers the bias, VCO and pump and runs the sequencer. Clearing it parks vctrl at V_mid and powers the loop down |
+| | | 1 | start | W1 | 0 | Starts again from calibration (or from the manual codes in manual mode). Reads 0 |
+| | | 2 | bist_freq | W1 | 0 | Requests the frequency self-test. Reads 0 |
+| | | 3 | bist_duty | W1 | 0 | Requests the duty self-test. Reads 0 |
+| | | 4 | manual | RW | 0 | Manual mode: the codes of CAL drive the loop. Takes effect at the next start |
+| | | 5 | force | RW | 0 | In manual mode, holds vctrl at the tap of sel with the pump off instead of closing the loop |
+| | | 8:6 | sel | RW | 2 | Tap held in manual mode: 0 V_lo', 1 V_lo, 2 V_mid, 3 V_hi, 4 V_hi', 5 to 7 V_mid |
+| 0x04 | STATUS | 0 | locked | R | 0 | The lock output |
+| | | 1 | lol | W1C | 0 | Loss of lock since last cleared. Sets irq |
+| | | 2 | ref_lost | W1C | 0 | Reference lost since last cleared. Set without a clock, and can't be cleared while the reference is missing. Sets irq |
+| | | 3 | busy | R | 0 | Calibration, acquisition or a self-test running, or results not yet readable |
+| | | 5:4 | cal_error | R | 0 | 0 none, 1 band out of reach, 2 no ILFD code holds V_lo' and V_hi', 3 no lock after calibration |
+| | | 6 | freq_fail | R | 0 | The last frequency self-test read outside 10240 ± 1 |
+| 0x08 | CAL | 2:0 | band | RW | 4 | Band in use (0 is the lowest frequency) |
+| | | 6:3 | ilfd_code | RW | 8 | ILFD bias code in use (0 is the fastest) |
+| | | 10:7 | icp_code | RW | 4 | Pump code in use, Icp = (16 + icp_code) times the unit current |
+| 0x0C | FREQ | 15:0 | count | R | 0 | clk_mon cycles over 16384 reference cycles in the last frequency self-test, 10240 at a ratio of exactly 20 |
+| 0x10 | DUTY | 6:0 | duty | R | 0 | Measured duty cycle, 40 % + 0.25 % × DUTY |
+| 0x14 | GAIN | 8:0 | gain | R | 0 | ILFD cycles counted over 640 reference cycles at V_hi' less those at V_lo', with the kept ILFD code |
+
+CAL reads the codes in use. A write to CAL takes effect only in manual mode. The reset values of
+CTRL start a calibration as soon as por_n is released, with no access from the host. Requests
+written to CTRL raise busy within about 0.2 us. Wait for busy to fall before you read the results
+of a calibration or a self-test. The self-tests run only when the loop is locked, in manual mode
+with vctrl held, or after a calibration error, and a request made during calibration waits for it
+to end.
+
+## Calibration sequence
+
+The logic runs these steps after por_n rises, and again after a write of CTRL.start.
+
+| Step | What the logic does |
+|---|---|
+| Start | Powers up with vctrl forced to V_mid and waits 184 clk_half cycles for the bias and oscillator |
+| Band search | Binary search on the clk_mon count at V_mid, then keeps the band whose centre is nearer 20 times the reference |
+| ILFD sweep | A short ratio test of every ILFD code at V_mid, keeping the longest run of codes that pass |
+| Edge tests | The middle code of that run and its neighbours, each with the exact-ratio test at V_hi' and V_lo'. The first code that holds both is kept |
+| Gain | Counts ILFD cycles over 640 reference cycles at V_lo' and at V_hi'. Their difference sets icp_code so that Icp Kvco R2 over the reference holds its target |
+| Acquire | Releases vctrl, closes the loop and waits for equal reference and feedback counts |
+
+A cold start from por_n to lock takes 29.4 to 32.5 us over 156, 160 and 164 MHz and 8 initial feedback phases at each, at tt, ss and ff (the logic's RTL around the loop model with each corner's parameters, model bench in the CI run of commit 08fbe37 on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
+forced to V_mid and the pump off, so the loop is never left at a rail. While the loop is closed
+the pump stops pumping up above V_hi' and down below V_lo', so vctrl can't run to a rail where the
+ILFD has slipped.
+
+On a lost reference the PFD holds the pump itself on the third feedback edge without a reference
+edge, so vctrl moves by less than the hold step below. ref_lost is set in the feedback clock's
+domain, and the loop relocks with its codes kept once the reference returns (logic bench cases for
+outages of 50 ns, 0.3 us and 10 us). A loss of lock forces vctrl to V_mid and acquires again. If
+the reference has moved so far that the band no longer holds it, the logic calibrates again.
+
+The bias and the pump settle within 1 % of their current and 10 mV of V_mid 500, 400 and 320 ns
+after en rises at ss, tt and ff (schematic, development runs startup_ss, startup_tt and startup_ff
+of the bias driving the pump and filter).
 
 ## Self-tests
 
 The frequency self-test counts clk_mon (the VCO divided by 32) over 16384 reference cycles. At a
-VCO-to-reference ratio of exactly 20 the count is 10240 for any reference frequency, and the test sets
-freq_fail for any count outside 10240 ± 1. One count is then 0.01 % of the ratio, so a ratio of 20.02,
-which an ILFD slip can cause, reads 10250 and fails. The count fits the 16-bit FREQ register. The
-shorter counts that calibration uses (160 over 256 reference cycles) are not used for this test,
-because one count there is 0.625 % and ratios from 19.75 to 20.25 would pass.
+VCO-to-reference ratio of exactly 20 the count is 10240 for any reference frequency, and the test
+sets freq_fail for any count outside 10240 ± 1. One count is 0.01 % of the ratio, so a ratio of
+20.02, which an ILFD slip can cause, reads 10250 and fails. The logic bench sets ratios of 19, 21,
+20.02 and 20 and reads 9728, 10752, 10250 and 10240, with freq_fail set for the first three only.
 
 The duty self-test turns the monitor on, binary-searches the ladder tap once in each chopper state,
-reports the mean of the two flip taps in DUTY, and turns the monitor off again.
-
-## Calibration
-
-| Step | What the logic does | Time |
-|---|---|---|
-| Start | Reset, bias and VCO start, vctrl forced to V_mid | 2 us |
-| Band search | Binary search on the clk_mon count at V_mid, for the band whose centre is nearest the target | 6.3 us |
-| ILFD sweep | The 16 codes at V_mid with a coarse ratio test, giving the locking window | 8 us |
-| Edge tests | The codes nearest the window's middle, each with the exact-ratio test at V_hi' and V_lo'. The code that holds both is kept | 12.2 us |
-| Gain | Counts at V_lo' and V_hi' give Kvco and set icp_code | 9 us |
-| Acquire | Release vctrl at V_mid, close the loop, wait for equal reference and feedback counts | 6 us |
-
-While the loop is closed the pump stops pumping up above V_hi' and down below V_lo', so vctrl can't
-run to a rail where the ILFD has slipped. Note that the clamp overshoots V_hi' by 35 to 85 mV in a
-400 ns run at tt with up held (schematic, development run of PFD, pump, filter and bias), so the edge
-test at V_hi' must leave that much room.
+reports the mean of the two flip taps in DUTY, and turns the monitor off again. The monitor's error
+against the duty at the pin is given below.
 
 ## Electrical characteristics
 
-All figures in this table come from the schematic (transistor netlists of kit devices with
-junction areas and estimated wire loads), from the `signoff sim` runs that the README's results
-table names. The closed-loop power comes from the transistor run of the loop bench in the CI run
-of commit 336ed47. Limits are the specification's.
+All figures in this table come from the CI run of commit 08fbe37 on this machine. Limits are the specification's.
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest frequency reached | bands with the calibrated ILFD | 2991.7 MHz | 2866.4 MHz | 3111.1 MHz | at most 3120 MHz |
-| Highest frequency reached | bands with the calibrated ILFD | 3500.6 MHz | 3355.3 MHz | 3626.9 MHz | at least 3280 MHz |
-| Band span | each of 8 bands, V_lo to V_hi | 119 to 120 MHz | 102 to 105 MHz | 132 to 136 MHz | 80 to 150 MHz |
-| VCO gain | over the window | 150 to 152 MHz/V | 136 to 139 MHz/V | 158 to 164 MHz/V | |
-| VCO control node capacitance | over the bands | 643 to 829 fF | 657 to 861 fF | 636 to 812 fF | |
-| Reference spur | PFD and pump in lock | -62.1 dBc | -57.8 dBc | -63.0 dBc | at most -40 dBc |
-| Static phase offset | V_lo, V_mid, V_hi | -12.7 to -10.3 ps | -23.4 to -17.0 ps | -16.1 to -12.1 ps | |
-| Pump charge gain near lock | V_lo to V_hi, icp_code 4 | 332 to 410 uA | 440 to 589 uA | 287 to 342 uA | 300 uA intended |
-| vctrl step after a lost reference | from lock at V_hi | 71.0 mV | 94.4 mV | 62.9 mV | |
-| Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 48.7 to 50.7 % (range) | 48.8 to 51.8 % (range) | 48.8 to 50.3 % (range) | 45 to 55 % |
-| Duty monitor error | 3 sigma of 8 samples | -0.60 % | -0.59 % | -0.54 % | -1 to 1 % |
-| Power, closed loop | monitors idle | 12.07 mW | 11.63 mW | 13.04 mW | at most 40 mW |
+| Lowest frequency reached | band 0 at V_lo | 2965.7 MHz | 2840.1 MHz | 3080.4 MHz | at most 3120 MHz |
+| Highest frequency reached | band 7 at V_hi | 3460.3 MHz | 3318.9 MHz | 3588.0 MHz | at least 3280 MHz |
+| Band span | each of 8 bands, V_lo to V_hi | 115.5 to 116.8 MHz | 95.6 to 98.4 MHz | 132.2 to 134.4 MHz | 80 to 150 MHz |
+| VCO gain | average over V_lo to V_hi, each band | 145.8 to 147.5 MHz/V | 127.1 to 130.8 MHz/V | 159.0 to 161.6 MHz/V | |
+| Local slope against its average | 0.088 vdd steps | 7.5 % | 6.4 % | 6.8 % | at most 8 % (project) |
+| VCO control node | over the bands | 587 to 765 fF | 599 to 790 fF | 578 to 743 fF | |
+| Tank swing | over the bands | 405 to 509 mV | 309 to 424 mV | 422 to 515 mV | |
+| ILFD lock margin below and above each band | calibrated code, weakest swing | 160.5 MHz or more | 111.4 MHz or more | 128.4 MHz or more | at least 20 MHz |
+| Reference spur | PFD and pump in lock | -66.9 dBc | -66.2 dBc | -67.9 dBc | at most -40 dBc |
+| Static phase offset | V_lo, V_mid and V_hi | -10.3 to -7.7 ps | -18.2 to -15.6 ps | -6.6 to -6.0 ps | -32 to 32 ps (project) |
+| Pump charge gain against its DC current | V_lo, V_mid and V_hi, icp_code 4 | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | -3 to 3 % (project), not met |
+| vctrl step after a lost reference | from lock at V_hi | 43.5 mV | 73.7 mV | 44.5 mV | at most 100 mV (project) |
+| Forced vctrl settling | V_hi' to V_lo' and V_lo' to V_mid | 100.0 ns | 87.7 ns | 64.1 ns | at most 390 ns (project) |
+| Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | 45 to 55 % |
+| Duty monitor error | 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | -1 to 1 % |
+| Power, closed loop | monitors idle | 14.29 mW | 13.66 mW | 15.13 mW | at most 40 mW at tt |
 
-Block power at tt from the block testbenches (schematic) is 5.85 mW for the VCO (vco bench,
-development run vco3), 3.90 mW for the buffer, 1.41 mW for the pump, 0.18 mW for the PFD and
-0.13 mW for the bias (development run v2). The ILFD's 0.36 mW and the 0.08 mW of the divide-by-4
-and the reference divider come from earlier development runs of the ilfd and dividers benches on
-the same netlists, which CI does not run. The idle divide-by-32 draws 6.9 nW (dividers bench, same
-earlier run), and the idle duty monitor draws 10 nA or less (development run d7_idle_ss of the
-monitor, ss).
+The power comes from the transistor run of the loop bench, in lock, with the monitors idle. Block
+power at tt from the block benches of the same run is 5.98 mW for the VCO, 3.92 mW for the buffer,
+1.97 mW for the pump, 1.56 mW for the ILFD, 0.34 mW for the divide-by-4, reference divider and
+divide-by-32 together, 0.22 mW for the PFD and 0.13 mW for the bias (schematic). The PFD is over the
+plan's 0.2 mW, which the pending list records.
+
+## Loop dynamics
+
+The loop model (model/) is a sampled model of the type-II loop: the pump's charge per reference
+cycle with its clamps at V_lo' and V_hi', the filter's impedance, the VCO's measured tuning law and
+control node, the ILFD's tracking pole and its slip outside its lock range, and the dividers'
+delay. Its parameters are measured by the model bench on the schematic at the same corner. The
+calibration holds Icp Kvco R2 over the reference, so the bandwidth stays within about 25 % over the
+bands, references and corners.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bandwidth, every lock point that calibration reaches | 2.99 to 3.70 MHz | 3.13 to 3.39 MHz | 3.13 to 3.58 MHz | 2.5 to 6 MHz |
+| Phase margin with the sampling delay | 66.7 to 73.1 deg | 66.0 to 69.9 deg | 68.0 to 72.9 deg | at least 50 deg |
+| Lock time, cold start with calibration | 31.26 us | 31.67 us | 32.49 us | at most 50 us |
+| Slowest acquisition from V_mid, 24 releases | 2.18 us | 2.50 us | 1.66 us | |
+| Model against the settling run after a 1 ns step | 4.64 % | 4.03 % | 2.89 % | at most 20 % |
+| Lock error, settling run, last 32 cycles | 2.69 ps | 0.29 ps | 3.05 ps | at most 10 ps |
+| Static phase, settling run | 2.34 ps | -30.62 ps | -8.38 ps | |
+
+The figures come from the model bench (model) and the loop bench (schematic settling run against
+the model) in the CI run of commit 08fbe37 on this machine. The loop bench runs at the lock point where the model predicts the
+least margin (160 MHz, band 4, icp_code 7 at tt, 160 MHz, band 6, icp_code 10 at ss and 156 MHz,
+band 0, icp_code 3 at ff). Its transistor check from lock corrects a 1 ns lead by 818.8, 791.0 and
+794.4 ps over 10 reference cycles at tt, ss and ff, against 868.5, 806.4 and 872.1 ps that the
+model predicts and -47.2, -27.1 and -92.8 ps of drift in the same window with the loop open, and
+makes exactly 200 VCO cycles in each.
+
+## Jitter
+
+Integrated jitter from 10 kHz to 80 MHz at ss is 1.326 ps, against the limit of 1.5 ps and the
+stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit 08fbe37 on this machine): the VCO's noise from
+.noise at its bias points through the cycle, weighted by the impulse sensitivity function from
+small charge kicks in one transient of the settled VCO, and the pump, PFD, ILFD, reference path,
+filter and bias as further sources, each shaped by its transfer function through the loop.
+
+| Source | Jitter at ss |
+|---|---|
+| Pump | 1.229 ps |
+| Bias | 0.344 ps |
+| VCO | 0.319 ps |
+| Dividers and PFD | 0.146 ps |
+| Filter | 0.074 ps |
+| ILFD | 0.044 ps |
+| Buffer | 0.026 ps |
+| Reference path (for information) | 0.072 ps |
+
+The pump's sinks and source make most of it. The plan's 0.6 ps for the pump and bias is out of
+reach with this pump, because the sinks and source have no headroom for degeneration at the ends of
+the control window.
+
+![Phase noise by source at ss, an estimate](img/phase_noise_ss.png)
+
+## Lock transient
+
+The whole synthesizer on transistors at tt (`make lock` on commit 619d0eb, whose netlists are this
+release's, schematic) starts in lock at 160 MHz, band 4, ILFD code 8 and icp_code 7, takes a 1 ns
+reference phase step 21 ns later, and runs for 2 us. Over its last 32 reference cycles the feedback
+edges stay within 0.95 ps of each other at a static phase of -14.61 ps, with exactly 640 VCO
+cycles, and the synthesizer draws 14.05 mW. The model's response to the same reference edges stays
+within 5.69 % of the step of the transistor loop's (largest at 215 ns). The two-run form of the
+loop bench, which CI runs at every corner, gives the figures in the table under Loop dynamics.
+
+![Whole transistor loop after a 1 ns phase step at tt](img/lock_transient.png)
+
+## Tuning curves
+
+![Tuning curves at tt](img/vco_tuning_tt.png)
+
+## What is estimated
+
+The jitter is an estimate from .noise and the impulse sensitivity function, not a transient noise
+run. The loop's bandwidth, phase margin and lock time come from the loop model, whose parameters are
+measured on the schematic at the same corner. Wire loads are estimated, since no block is drawn
+yet. The logic's power is estimated from its switching activity until it is synthesized.
