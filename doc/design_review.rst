@@ -149,7 +149,8 @@ Findings of the review of the first loop
        and fails when they differ by more than 1 MHz.
      - The vco bench at tt, ss and ff, whose every tuning point passes the two-window test.
        ``make vco-settling`` runs 300 ns at three bands: within 0.81 and 0.48 MHz of the end
-       at tt and ss, and 1.19 MHz at ff, which stays listed as vco_settle_ff.
+       at tt and ss, and 1.19 MHz at ff, which stays listed as vco_settle_ff (schematic,
+       development runs vcosettt, vcosetss and vcosetff).
    * - R5
      - The pump's charge gain near lock was 440 to 589 uA at ss against 300 uA, the
        calibration assumed a nominal 15 uA step, and the VCO's control node was 636 to 861 fF,
