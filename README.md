@@ -87,7 +87,9 @@ VCO cycles in the last 32 reference cycles (schematic). The model's response to 
 stays within 5.69 % of the step of it. The run took 4943 CPU-s.
 
 The CI run took 41 minutes 49 seconds of wall time on eight cores and 145 CPU-minutes in all (user
-and system time of `.ci/run`, the three planted faults included). The benches' own cpu_s add up to
+and system time of `.ci/run`, the three planted faults included). A second CI run on this machine,
+of commit 9556fb4 with the same netlists, benches and RTL, took 54 minutes 32 seconds and 191
+CPU-minutes, with the same verdict and figures. The benches' own cpu_s add up to
 121 CPU-minutes for the rows and 24 CPU-minutes for the faults, of which the filter fault's three
 model runs take 22. The loop bench takes 868 to 1053 CPU-s a
 corner, the model bench 454 to 532 s and the vco bench about 360 s.
