@@ -7,7 +7,7 @@ CONFIG := signoff/hogard.toml
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit signoff blocks crossings vco-settling clean
+.PHONY: lock test unit layout pex signoff blocks crossings vco-settling clean
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up the Python environment in $(VENV)"
@@ -22,19 +22,37 @@ lock: $(VENV)/ready
 	$(PYTHON) tools/plot_lock.py build/signoff/hogard.sim.loop/spec/loop/tt/whole/wave.txt 1.8 \
 		doc/img/lock_transient.png "Whole transistor loop after a 1 ns phase step (tt, schematic, make lock)"
 
+# drawn ILFD and its picture; PYTHON_EXE is a Python with the klayout module
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	@mkdir -p build/gds doc/img
+	$(PYTHON_EXE) layout/hogard_ilfd.py build/gds/hogard_ilfd.gds doc/img/ilfd_layout.png
+
+# Magic's extraction of the drawn ILFD through signoff, with its parallel fingers merged for the benches
+pex: layout
+	signoff extract layout/pex.toml hogard_ilfd
+	python3 tools/merge_devices.py build/extracted/hogard_ilfd.spice build/pex/hogard_ilfd.spice
+
 # measurement tests
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off run; OPEN (everything failing is pending) and PASS are accepted
-signoff: $(VENV)/ready
+# whole sign-off run on every configuration; OPEN (everything failing is pending) and PASS are accepted
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+signoff: $(VENV)/ready pex
 	@mkdir -p build
-	@echo "running signoff on $(CONFIG) with $(JOBS) jobs"
-	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
-	@echo "--- signoff/pending"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)' >/dev/null || \
-		{ echo "verdict is not SIGNOFF PASS or SIGNOFF OPEN"; exit 1; }
+	@status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "running signoff on $$config with $(JOBS) jobs"; \
+		signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -E '^SIGNOFF (PASS|OPEN)' >/dev/null || \
+			{ echo "$$config: verdict is not SIGNOFF PASS or SIGNOFF OPEN"; status=1; }; \
+	done; \
+	echo "--- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: $(VENV)/ready
@@ -47,7 +65,7 @@ vco-settling: $(VENV)/ready
 	done
 
 # everything CI runs
-test: unit signoff
+test: unit pex signoff
 
 clean:
 	rm -rf build

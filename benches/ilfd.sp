@@ -79,7 +79,10 @@ Bvoltcos voltcos 0 V = v(inj)*cos(v(theta))
 
 * kick the ring, whose DC point is metastable, so it starts without injection
 .ic v(xdut.ring1)=0 v(xdut.ring2)=1.7 v(xdut.ring3)=0 v(xdut.ring4)=1.7 v(xdut.ring5)=0
-.options method=trap
+
+* Tie every node to ground through 1 TOhm. At ff the extracted ILFD's map stopped on a time step
+* too small at a code change without it.
+.options method=trap rshunt=1e12
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """HOGARD loop model and loop benches"""
 
+import copy
 import dataclasses
 import math
 import os
@@ -37,6 +38,11 @@ BAND_STEP_GUESS = 58e6
 
 # a band is skipped when its neighbours put it this far outside the output range
 SKIP_MARGIN_HZ = 20e6
+
+# Above the start band, a band that its neighbours put within OPENING_MARGIN_HZ of the top of the
+# output range runs its first two levels alone, which are the opening of its tuning run, and is tuned
+# in full only where its V_lo lies below the top. The neighbours' step has missed by up to 14 MHz.
+OPENING_MARGIN_HZ = 20e6
 
 # the jitter estimate runs at the corner the specification states it at
 JITTER_CORNERS = ("ss",)
@@ -143,6 +149,13 @@ def tune(folder, includes, vdd, corner, band, tuning, swings, waves):
         f"largest late-window drift {max(abs(d) for d in found['drift']) / 1e6:.2f} MHz")
 
 
+def opening(folder, includes, vdd, corner, band):
+    """A band's settled frequency at V_lo from the first two levels of its tuning run."""
+    found = blocks.tuning_law(folder, includes, vdd, corner, band, TUNING_HOLD, TUNING_START, TUNING_WINDOW,
+                              TUNING_GAP, options=blocks.FAST, fractions=TAPS[:V_LO + 1])
+    return found["hertz"][V_LO]
+
+
 def measure_tuning(folder, includes, vdd, corner):
     """Tuning laws of every band that holds part of the output range, outward from a first band."""
     tuning, swings, waves = {}, {}, {}
@@ -155,6 +168,14 @@ def measure_tuning(folder, includes, vdd, corner):
             if high < OUTPUT_HZ[0] - SKIP_MARGIN_HZ or low > OUTPUT_HZ[1] + SKIP_MARGIN_HZ:
                 log(f"band {band}: not run, its neighbours put it at {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
                 break
+
+            # check V_lo alone near the top of the range
+            if direction > 0 and low > OUTPUT_HZ[1] - OPENING_MARGIN_HZ:
+                hertz = opening(folder, includes, vdd, corner, band)
+                if hertz >= OUTPUT_HZ[1]:
+                    log(f"band {band}: not tuned, it runs at {hertz / 1e6:.1f} MHz at V_lo")
+                    break
+                log(f"band {band}: runs at {hertz / 1e6:.1f} MHz at V_lo, so it is tuned")
             tune(folder, includes, vdd, corner, band, tuning, swings, waves)
             if not holds_output(tuning[band]):
                 beyond = tuning[band][V_LO] >= OUTPUT_HZ[1] if direction > 0 else tuning[band][V_HI] <= OUTPUT_HZ[0]
@@ -296,10 +317,22 @@ def chosen_codes(hertz, f_ref):
     return sorted({calibration.icp_code(math.floor(difference)), calibration.icp_code(math.ceil(difference))})
 
 
+COUNTS = {}
+
+
+def gain_counts(params, band, ilfd_code, f_ref):
+    """The model's gain counts at a lock point, run once for each parameter set, which is kept with
+    them so that its id stays its own."""
+    key = (id(params), band, ilfd_code, f_ref)
+    if key not in COUNTS:
+        COUNTS[key] = (params, calibration.gain_counts(params, band, ilfd_code, f_ref))
+    return COUNTS[key][1]
+
+
 def counted_codes(params, band, ilfd_code, f_ref):
     """Pump codes that calibration reaches on the time-domain model, one count either side, and
     the count difference itself."""
-    low, high = calibration.gain_counts(params, band, ilfd_code, f_ref)
+    low, high = gain_counts(params, band, ilfd_code, f_ref)
     difference = high - low
     return sorted({calibration.icp_code(difference + step) for step in (-1, 0, 1)}), difference
 
@@ -425,8 +458,40 @@ def calibrated(measured, params, f_ref):
     tuning = measured["tuning"]
     band = min(tuning, key=lambda b: abs(tuning[b][V_MID] - target))
     code = nearest_code(measured["ilfd_free"], tuning[band][V_MID])
-    low, high = calibration.gain_counts(params, band, code, f_ref)
+    low, high = gain_counts(params, band, code, f_ref)
     return band, code, calibration.icp_code(high - low)
+
+
+def releases(params, band, ilfd_code, icp_code, f_ref, phases, forced=3e-6, run=12e-6, seed=0):
+    """model.acquire.acquire at each feedback phase. The loop held at V_mid up to the release does
+    not depend on the phase, so it runs once and each phase goes on from a copy of it."""
+    loop = Loop(params, seed=seed)
+    loop.set_inputs(0.0, en=1, band=band, ilfd_code=ilfd_code, icp_code=icp_code, vctrl_force=1,
+                    vctrl_sel=acquire.V_MID)
+    period = 1 / f_ref
+    release = params.start_time + forced
+    edge = 0.5 * period
+    while edge < release:
+        loop.reference_edge(edge)
+        loop.advance(edge)
+        edge += period
+    held, first = loop, edge
+
+    # release at each phase, as acquire does from its first edge after the release
+    for phase_shift in phases:
+        loop, edge = copy.deepcopy(held), first
+        references, feedback, low, high = [], [], math.inf, -math.inf
+        while edge < release + run:
+            if not references:
+                loop.shift_feedback(phase_shift)
+                loop.set_inputs(edge, vctrl_force=0)
+            loop.reference_edge(edge)
+            events = loop.advance(edge)
+            references.append(edge)
+            feedback += [event.time for event in events if event.signal == "clk_fb"]
+            low, high = min(low, loop.vctrl), max(high, loop.vctrl)
+            edge += period
+        yield acquire.settle(np.array(references), np.array(feedback), release, phase_shift, low, high)
 
 
 def release_sweep(measured, params):
@@ -434,8 +499,8 @@ def release_sweep(measured, params):
     worst, unlocked, slips, highest = 0.0, 0, 0, -math.inf
     for f_ref in REFERENCES:
         band, code, icp_code = calibrated(measured, params, f_ref)
-        for index in range(RELEASE_PHASES):
-            found = acquire.acquire(params, band, code, icp_code, f_ref, index / RELEASE_PHASES)
+        phases = [index / RELEASE_PHASES for index in range(RELEASE_PHASES)]
+        for found in releases(params, band, code, icp_code, f_ref, phases):
             if math.isnan(found.lock_time):
                 unlocked += 1
             else:

@@ -2,6 +2,7 @@
 """VCO bands with their real loads, ILFD margins and divide-by-32 margin"""
 
 import os
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -47,6 +48,21 @@ SCOUT_LEAD_MHZ = 110.0
 SCOUT_SLACK_MHZ = 10.0
 LEAD_MHZ = 25.0
 SLACK_MHZ = 12.0
+
+# ILFD's own bench (argument ilfd): band ends alone, the lock edges of every calibrated code, then the
+# ILFD driven by the tank across the band that comes nearest a lock edge. The neighbours that the
+# configuration does not list are included as schematics.
+ENDS = (0, len(POINTS) - 1)
+TANK_HOLD = 8e-9
+TANK_RAMP = 12e-9
+TANK_TAIL = 2e-9
+
+# A locked ILFD's phase against the tank moves with its detuning, by up to a quarter of its own cycle
+# over the whole lock range, so a slip is counted once the phase has moved 1.5 tank cycles.
+TANK_SLIP = 0.3
+NEIGHBOUR_CELLS = ("hogard_vco", "hogard_coil", "hogard_bias", "hogard_buffer", "hogard_div32", "hogard_div4",
+                   "hogard_tspc_div2")
+ROOT = Path(__file__).resolve().parents[1]
 
 # divide-by-32 chirp
 DIV32_RATIO = 32
@@ -244,7 +260,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step:g} {stop:g} 0 {step:g}
-wrdata {name}.txt v(coil_p) v(coil_n) v(vctrl)
+wrdata {name}.txt v(coil_p) v(coil_n) {probe}
 .endc
 .end
 """
@@ -281,7 +297,7 @@ def settling_deck(title, band, vdd, q, name, includes, stop, levels=None):
         circuit = tank(band, vdd, q, before).replace(f"vctl vctrl 0 dc {before:.4f} ac 1", source)
     return SETTLING_DECK.format(title=title, includes=includes, options=OPTIONS, tank=circuit,
                                 neighbours=neighbours(vdd), step=STEP, stop=whole_steps(stop, STEP),
-                                name=name)
+                                name=name, probe="v(vctrl)")
 
 
 def band_deck(band, vdd, q, name, includes, indices=None, run=RUN):
@@ -347,10 +363,12 @@ def measure_point(path, vdd, run=RUN):
     return hertz / 1e6, swing, power
 
 
-def settled_points(folder, includes, vdd, q, band):
-    """Frequency, swing and power of every tuning point of a band, running unsettled points longer."""
+def settled_points(folder, includes, vdd, q, band, indices=None):
+    """Frequency, swing and power of the tuning points of a band, all of them or the listed ones,
+    running unsettled points longer."""
+    indices = list(range(len(POINTS))) if indices is None else list(indices)
     name = f"band{band}"
-    found, waiting, last = {}, list(range(len(POINTS))), None
+    found, waiting, last = {}, list(indices), None
     for run, path_name in [(RUN, name)] + [(run, f"{name}_longer{count}") for count, run in enumerate(LONGER_RUNS, 1)]:
         if run != RUN:
             print(f"band {band}: point{'s' if len(waiting) > 1 else ''} {', '.join(map(str, waiting))} "
@@ -365,7 +383,7 @@ def settled_points(folder, includes, vdd, q, band):
                 last = error
         waiting = unsettled
         if not waiting:
-            return [found[index] for index in range(len(POINTS))]
+            return [found[index] for index in indices]
     raise last
 
 
@@ -503,7 +521,73 @@ def ilfd_margins(folder, includes, vdd, curves, swings, began):
               f"{edges[1]:.1f} MHz, {clock.time() - began:.0f} s", flush=True)
         for band in bands:
             margins[band] = (curves[band][0] - edges[-1], edges[1] - curves[band][-1])
-    return margins
+    return margins, chosen
+
+
+def neighbour_includes(includes):
+    """The bench's includes, with the schematic of every neighbour cell that the netlist lacks."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE)}
+    if "hogard_ilfd" not in defined:
+        raise ngspice.SimulationError("the netlist does not define hogard_ilfd")
+    extra = [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in NEIGHBOUR_CELLS if cell not in defined]
+    return "\n".join([includes] + extra)
+
+
+def tank_lock(folder, includes, vdd, q, band, code):
+    """Time of the ILFD's first slip against the tank while the control sweeps the band, or None."""
+    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
+    ramp_end = TANK_HOLD + TANK_RAMP
+    held = f"vctl vctrl 0 dc {low:.4f} ac 1"
+    circuit = tank(band, vdd, q, low)
+    if held not in circuit:
+        raise ngspice.SimulationError("the tank deck has no control source to sweep")
+    circuit = circuit.replace(held, f"vctl vctrl 0 pwl(0 {low:.4f} {TANK_HOLD:g} {low:.4f} {ramp_end:g} {high:.4f})")
+    name = f"tank_band{band}"
+    deck = SETTLING_DECK.format(title=f"injecting hogard_ilfd at code {code}, band {band}", includes=includes,
+                                options=OPTIONS, tank=circuit,
+                                neighbours=neighbours(vdd, ilfd_codes=code_sources("ilfd", code, 4, vdd)),
+                                step=STEP, stop=whole_steps(ramp_end + TANK_TAIL, STEP), name=name,
+                                probe="v(ilfd_out)")
+    ngspice.run(deck, folder, name)
+    wave = ngspice.read_table(folder / f"{name}.txt")
+    tank_edges = measure.crossings(wave["time"], wave["v(coil_p)"] - wave["v(coil_n)"], 0.0, "rise")
+    edges = measure.crossings(wave["time"], wave["v(ilfd_out)"], vdd / 2, "rise")
+    inside = (edges > tank_edges[0]) & (edges < tank_edges[-1])
+    cycles = np.interp(edges[inside], tank_edges, np.arange(tank_edges.size))
+    return measure.slip_time(edges[inside], cycles, RATIO, after=TANK_HOLD, threshold=TANK_SLIP)
+
+
+def ilfd_rows(folder, includes, vdd, q):
+    includes = neighbour_includes(includes)
+    began = clock.time()
+
+    # tune every band at the ends of the control window
+    curves, swings = {}, {}
+    for band in BANDS:
+        name = f"band{band}"
+        ngspice.run(band_deck(band, vdd, q, name, includes, ENDS), folder, name)
+        found = settled_points(folder, includes, vdd, q, band, ENDS)
+        curves[band] = np.array([point[0] for point in found])
+        swings[band] = min(point[1] for point in found)
+        print(f"band {band}: {curves[band][0]:.1f} to {curves[band][-1]:.1f} MHz, "
+              f"swing {swings[band] * 1e3:.0f} mV, {clock.time() - began:.0f} s", flush=True)
+
+    margins, chosen = ilfd_margins(folder, includes, vdd, curves, swings, began)
+
+    # sweep the band that comes nearest a lock edge, with the tank itself driving the ILFD
+    band = min(margins, key=lambda item: min(margins[item]))
+    slip = tank_lock(folder, includes, vdd, q, band, chosen[band])
+    if slip is not None:
+        raise ngspice.SimulationError(f"band {band}: the ILFD at code {chosen[band]} slipped against the "
+                                      f"tank at {slip * 1e9:.2f} ns of the sweep from V_lo to V_hi")
+    print(f"band {band}: the tank holds the ILFD at code {chosen[band]} from V_lo to V_hi, "
+          f"{clock.time() - began:.0f} s", flush=True)
+
+    for band in sorted(margins):
+        print(f"band {band}: margins {margins[band][0]:.1f} MHz below and {margins[band][1]:.1f} MHz above")
+    print(f"margin_mhz = {min(min(pair) for pair in margins.values()):.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 def div32_top(folder, includes, vdd, below, reach, name):
@@ -605,6 +689,8 @@ def run_bench(mode):
     if mode == "settling":
         settling(folder, includes, vdd, q)
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    elif mode == "ilfd":
+        ilfd_rows(folder, includes, vdd, q)
     else:
         tuning_rows(folder, includes, vdd, q)
 
@@ -633,7 +719,7 @@ def tuning_rows(folder, includes, vdd, q):
             for vctrl, mhz in zip(volts, curves[band]):
                 table.write(f"{band},{vctrl:.4f},{mhz:.2f}\n")
 
-    margins = ilfd_margins(folder, includes, vdd, curves, swings, began)
+    margins, _ = ilfd_margins(folder, includes, vdd, curves, swings, began)
     top = div32_margin(folder, includes, vdd, curves[7][-1])
     print(f"divide-by-32 done, {clock.time() - began:.0f} s", flush=True)
 
@@ -662,8 +748,8 @@ def tuning_rows(folder, includes, vdd, q):
 
 
 def main():
-    if sys.argv[1:] not in ([], ["settling"]):
-        sys.exit("usage: vco.py [settling]")
+    if sys.argv[1:] not in ([], ["settling"], ["ilfd"]):
+        sys.exit("usage: vco.py [settling | ilfd]")
     try:
         run_bench(sys.argv[1] if sys.argv[1:] else "rows")
     except (ngspice.SimulationError, ValueError) as error:

@@ -20,7 +20,7 @@ Xringn5 ring1 ring5 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3
 * inject the tank into the tail current
 Xinjector tail gate source vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ low Vt and wide, so it stays saturated with the 0.3 V it gets at ss
 Xbypass source vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, grounds the injector source at 3.2 GHz
-Xcouple inj gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, passes about 0.9 of the tank swing to the gate
+Xcouple gate inj sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, passes about 0.9 of the tank swing to the gate, bottom plate on the tank
 Xgateres bias gate vss sky130_fd_pr__res_high_po_0p35 l=3 $ about 3.7 kOhm, corner near 80 MHz, gate settles in about 2 ns
 
 * take the reference and filter it
@@ -32,10 +32,10 @@ Xfilter ib_ilfd pquiet vss sky130_fd_pr__res_xhigh_po_0p35 l=1750 $ about 10 MOh
 Xcap vdd pquiet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=10 nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ about 34 pF, inverted at the gate's 1 V below vdd
 
 * copy the reference into the nMOS mirror
-Xcopy bias pquiet copy_deg vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=56.84 as=56.84 pd=406.2 ps=406.2 $ 48 units, 480 uA, twice the tail so its noise counts half
+Xcopy bias pquiet copy_deg vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=56.84 as=56.84 pd=406.2 ps=406.2 $ 48 units, 480 uA, 1.7 times the tail at code 8, so its noise counts less
 Xcopy_r vdd copy_deg vss sky130_fd_pr__res_high_po_5p73 l=10 $ 1/24 of Xref_r
-Xshift bias mirror vss sky130_fd_pr__res_high_po_1p41 l=0.5 $ lifts the injector gate about 0.19 V above the mirror, so the injector stays saturated
-Xdiode mirror mirror diode_deg vss sky130_fd_pr__nfet_01v8 w=512 l=1 nf=64 ad=75.4 as=75.4 pd=538.8 ps=538.8 $ 64 units of 7.5 uA
+Xshift bias mirror vss sky130_fd_pr__res_high_po_1p41 l=0.51 $ lifts the injector gate about 0.19 V above the mirror, so the injector stays saturated
+Xdiode mirror mirror diode_deg vss sky130_fd_pr__nfet_01v8 w=424 l=1 nf=53 ad=62.44 as=62.44 pd=446.2 ps=446.2 $ 53 units of 9.1 uA, 640 MHz at code 8 with the drawn ring's wire
 Xdiode_r diode_deg vss vss sky130_fd_pr__res_high_po_5p73 l=7.7 $ about 0.27 V at ss, degeneration cuts the mirror's flicker noise
 
 * bypass the filter for 10 to 15 us after the bias starts
@@ -67,21 +67,21 @@ Xcoden3 on3 ilfd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * A branch that is off is steered to vdd rather than cut, so its unit stays saturated and its gate
 * charge does not kick the mirror at a code change.
 Xbase source mirror base_deg vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=29 as=29 pd=207.2 ps=207.2 $ 24 units, sets the slowest code
-Xbase_r base_deg vss vss sky130_fd_pr__res_high_po_5p73 l=21.9 $ 1/24 of a unit resistor
+Xbase_r base_deg vss vss sky130_fd_pr__res_high_po_5p73 l=18.14 $ 1/24 of a unit resistor
 Xbit0 branch0 mirror bit0_deg vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit
-Xbit0_r bit0_deg vss vss sky130_fd_pr__res_high_po_0p35 l=33 $ unit resistor, about 32 kOhm
+Xbit0_r bit0_deg vss vss sky130_fd_pr__res_high_po_0p35 l=27.33 $ unit resistor, about 27 kOhm, 0.24 V at 9.1 uA
 Xswitch0 branch0 on0 source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 7.5 uA
 Xdump0 branch0 ilfd0 vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as Xswitch0
 Xbit1 branch1 mirror bit1_deg vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 2 units
-Xbit1_r bit1_deg vss vss sky130_fd_pr__res_high_po_0p69 l=32.4 $ twice the width of the unit resistor
+Xbit1_r bit1_deg vss vss sky130_fd_pr__res_high_po_0p69 l=26.83 $ twice the width of the unit resistor
 Xswitch1 branch1 on1 source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdump1 branch1 ilfd1 vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbit2 branch2 mirror bit2_deg vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ 4 units
-Xbit2_r bit2_deg vss vss sky130_fd_pr__res_high_po_1p41 l=33.1
+Xbit2_r bit2_deg vss vss sky130_fd_pr__res_high_po_1p41 l=27.41
 Xswitch2 branch2 on2 source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdump2 branch2 ilfd2 vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbit3 branch3 mirror bit3_deg vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ 8 units
-Xbit3_r bit3_deg vss vss sky130_fd_pr__res_high_po_2p85 l=33.4
+Xbit3_r bit3_deg vss vss sky130_fd_pr__res_high_po_2p85 l=27.66
 Xswitch3 branch3 on3 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdump3 branch3 ilfd3 vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -61,7 +61,7 @@ def test_dac_units_are_binary():
     unit = width["Xbit0"]
     assert [width[f"Xbit{bit}"] / unit for bit in range(4)] == [1, 2, 4, 8]
     assert width["Xbase"] / unit == 24
-    assert width["Xdiode"] / unit == 64
+    assert width["Xdiode"] / unit == 53
     assert width["Xcopy"] / width["Xref"] == 24
 
 

@@ -102,8 +102,9 @@ chopper starting in the wrong state (caught by the logic bench).
 
 ## Tools
 
-You need ngspice 45, Icarus Verilog 13, Python 3.11 with `venv`, GNU make and the `signoff`
-command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only
+You need ngspice 45, Icarus Verilog 13, Magic and Netgen (for the drawn ILFD's DRC, LVS and
+extraction), a Python with the klayout module named by `$PYTHON_EXE` (for the layout), Python 3.11
+with `venv`, GNU make and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. The PDK is sky130A under `$PDK_ROOT`. The Python environment (numpy, scipy, matplotlib,
 pytest, python-control and cocotb) is set up by make in `.venv`.
@@ -112,7 +113,9 @@ pytest, python-control and cocotb) is set up by make in `.venv`.
 
 | Command | What it does |
 |---|---|
-| `make test` | Runs the measurement tests and the whole `signoff run`, prints `signoff/pending`, and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make test` | Runs the measurement tests, draws and extracts the ILFD, runs the whole `signoff run` on every configuration in `signoff/` (the synthesizer's and the drawn ILFD's), prints `signoff/pending`, and fails unless every verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make layout` | Draws the ILFD into `build/gds/hogard_ilfd.gds` and writes `doc/img/ilfd_layout.png` |
+| `make pex` | Extracts the drawn ILFD through `signoff extract` and merges its parallel fingers and long resistor chains into `build/pex/hogard_ilfd.spice`, the netlist that every bench simulates |
 | `make lock` | Runs the whole transistor loop at tt for 2 us from its presets with a 1 ns reference phase step, prints its figures with the model's agreement, and writes `doc/img/lock_transient.png` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners and writes `doc/crossings.md` |
 | `make vco-settling` | Runs the VCO for 300 ns after start-up and after a control step at tt, ss and ff |
@@ -144,6 +147,14 @@ make exactly 200 VCO cycles, and its correction must be at least half of the mod
 larger than the open run's drift, or the bench fails. Set `HOGARD_LOOP=whole` for the whole
 transistor loop, which `make lock` does.
 
+The drawn ILFD has its own configuration, `signoff/ilfd.toml`, of kind analog: DRC in the kit's
+KLayout deck and in Magic's full rules, LVS with Netgen, the cell's area, and one bench,
+`benches/vco.py ilfd`. That bench runs the VCO, coil, bias and dividers as schematics around the
+extracted ILFD, tunes every band at V_lo and V_hi, calibrates the ILFD's code for each band that
+holds part of 3.12 to 3.28 GHz, finds the lock edges of each code at the weakest swing of its bands
+on a chirp, sweeps the band that comes nearest a lock edge from V_lo to V_hi with the tank itself
+driving the ILFD, which must hold lock, and prints the smallest margin as `margin_mhz`.
+
 The logic bench (`benches/logic/run.py`) runs hogard_ctrl under Icarus with cocotb, around the
 time-domain loop model, through every case of the specification, and prints `failures` and
 `cases`.
@@ -153,11 +164,12 @@ time-domain loop model, through every case of the specification, and prints `fai
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `hogard_pll.spice` that wires them |
+| `layout/` | The ILFD's layout script and the configuration that `make pex` extracts it with |
 | `rtl/` | hogard_ctrl, one module a file, and the generated pump-code rule |
 | `model/` | The loop model: parameters, tuning law, sampled gain, time-domain loop, calibration, acquisition, block measurements and the jitter estimate |
 | `benches/` | Testbenches, as ngspice decks, Python command benches and the cocotb logic bench |
 | `hogard/` | Simulation runner and measurement code used by the benches |
-| `tools/` | Plot generators, the pump-code rule generator and the crossing-corner runner |
+| `tools/` | Plot generators, the pump-code rule generator, the crossing-corner runner and the merge of the extracted ILFD's devices |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and the model, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, crossing corners, design failure notes and plots |

@@ -8,8 +8,11 @@ and the pump current at start-up, watches lock and the reference, and runs a fre
 duty-cycle self-test that you start and read over APB.
 
 Every figure below says whether it comes from the schematic (transistor netlists of kit devices
-with junction areas and estimated wire loads), from the loop model or from the RTL, and names its
-run. No block is drawn yet, so no figure comes from an extracted layout.
+with junction areas and estimated wire loads), from the extracted layout, from the loop model or
+from the RTL, and names its run. The ILFD is drawn, and every bench that simulates it runs its
+extracted netlist, so each figure that rests on the ILFD (the ILFD's own rows, the frequency plan,
+the loop model and the loop bench) comes from the extracted ILFD with the other blocks as
+schematics.
 
 ## Operating conditions
 
@@ -229,9 +232,47 @@ loop bench, which CI runs at every corner, gives the figures in the table under 
 
 ![Tuning curves at tt](img/vco_tuning_tt.png)
 
+## Drawn ILFD
+
+The ILFD (ring, injector, bias DAC and buffer) is drawn. `layout/hogard_ilfd.py` draws it with
+klayout.db from the kit's layers and rules, reading each device's model and size from its
+schematic, and `make layout` writes the GDS and the picture below. `make pex` extracts it with Magic
+through `signoff extract` (capacitance only) and merges its parallel fingers and its 56-body filter
+resistor into single devices (`tools/merge_devices.py`), and every bench that simulates the ILFD,
+in both sign-off configurations, runs that netlist. The ring is five identical slices, folded so
+that each node is one short met2 wire of the same length, inside a p+ guard ring on vss around the
+nMOS and the injector and an n+ ring on vdd around the pMOS. The tank input reaches the injector's
+gate through the coupling capacitor's bottom plate at the cell's left edge and a gate route between
+vss shields over a vss plane. The 1.9 pF bypass capacitor lies between the ring and the DAC, filter
+and start-up timer. inj and ilfd_out sit at opposite edges, and the code bits, ib_ilfd, vdd and vss
+at the bottom edge.
+
+![Drawn ILFD, written by layout/hogard_ilfd.py](img/ilfd_layout.png)
+
+Magic puts 8.8 to 10.1 fF of wiring on each ring node and 11.3 fF on the tail, and the drawn ring
+runs at 0.85 of its schematic's speed. The bias DAC is sized on the extracted netlist, 53 diode
+units of 9.06 uA, so that code 8 runs at 640 MHz at tt. The table sets the schematic and the
+extracted layout of the same netlist side by side, from the ilfd bench with a 20 uA reference
+(development runs fin_ilfd_s_tt, fin_ilfd_x_tt, fin_ilfd_s_ss, fin_ilfd_x_ss and fin_ilfd_x_ff3).
+The calibration codes are those that the vco bench chose on the extracted ILFD at that corner
+(development runs fin_vco_tt, fin_vco_ss and fin_vco_ff). At ff the schematic's map did not settle
+within the bench's two windows (3.6 MHz apart, run fin_ilfd_s_ff3), so it has no column.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff extracted |
+|---|---|---|---|---|---|
+| Free-running at code 0, 8 and 15 (MHz) | 907.3, 750.0, 603.7 | 774.9, 640.2, 515.3 | 852.3, 711.5, 577.4 | 734.0, 612.3, 496.8 | 816.2, 667.3, 532.4 |
+| Free-running at the calibration codes (MHz) | 790.1 to 708.6 (codes 6 to 10) | 674.6 to 605.1 (codes 6 to 10) | 729.8 to 693.6 (codes 7 to 9) | 628.3 to 596.6 (codes 7 to 9) | 667.3 to 629.1 (codes 8 to 10) |
+| Lock range at 0.35 V, code nearest 3.2 GHz | 14.59 % | 14.16 % | 12.05 % | 11.57 % | 15.46 % |
+| Tracking pole at 3.2 GHz and 0.35 V | 46.6 MHz | 45.4 MHz | 38.0 MHz | 37.0 MHz | 49.6 MHz |
+| Input capacitance at inj | 28.9 fF | 41.9 fF | 30.4 fF | 43.9 fF | 40.8 fF |
+| Power, locked, with the divide-by-4 | 1.65 mW | 1.67 mW | 1.52 mW | 1.53 mW | 1.82 mW |
+
 ## What is estimated
 
 The jitter is an estimate from .noise and the impulse sensitivity function, not a transient noise
 run. The loop's bandwidth, phase margin and lock time come from the loop model, whose parameters are
-measured on the schematic at the same corner. Wire loads are estimated, since no block is drawn
-yet. The logic's power is estimated from its switching activity until it is synthesized.
+measured on the schematic at the same corner. Wire loads are estimated for every block but the ILFD,
+whose extraction gives its own. That extraction is of capacitance only, so the resistance of the li
+that carries the far half of each ring strip (about 31 Ohm a ring pMOS and 68 Ohm a ring nMOS,
+estimated by hand) is not simulated, and Magic counts 22 fF between gate and inj from the met4 over
+the coupling capacitor's bottom plate, which the top plate screens. The logic's power is estimated from its switching activity until it is synthesized.
