@@ -4,7 +4,8 @@ SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hogard.toml
-JOBS ?= $(shell nproc)
+# Four benches at a time at most: eight at once on eight cores took up to a fifth more CPU time a bench.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: lock test unit layout pex signoff blocks crossings vco-settling clean

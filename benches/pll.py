@@ -355,7 +355,8 @@ def make_params(measured, run):
     run_bands = ", ".join(str(band) for band in sorted(tuning))
     shifted = ", ".join(str(band) for band in range(8) if band not in tuning) or "none"
     held = [side for side, flag in zip(("low", "high"), edges["held_to_end"]) if flag]
-    notes = (f"Measured at {corner} on the schematic netlists. Bands {run_bands} were run, and the others ({shifted}) "
+    notes = (f"Measured at {corner} on the ILFD's {ilfd_netlist()} and the other blocks' schematics. "
+             f"Bands {run_bands} were run, and the others ({shifted}) "
              "are shifted from their measured neighbours by the mean band step. C1 holds the filter's C1, its "
              "wire and the pump's output capacitance. The control node of each band is the small-signal value "
              f"at V_mid of the nearest band run. The pump's charge ratio is that of code {charge['code']}. The "
@@ -375,6 +376,12 @@ def make_params(measured, run):
         divider_delay=measured["divider_delay"], state_delay=measured["state_delay"],
         source={"generator": "benches/pll.py model", "run": run, "notes": notes})
     return params.check()
+
+
+def ilfd_netlist():
+    """Which netlist of the ILFD signoff gave the bench."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    return "extracted layout" if re.search(r"^\*\s*hogard_ilfd, extracted", text, re.MULTILINE) else "schematic"
 
 
 def operating_points(measured, params):
