@@ -217,7 +217,8 @@ Measured CPU time
 -----------------
 
 Each bench prints its own cpu_s. The figures below are from the CI run of commit 08fbe37 on this
-machine, which ran eight benches at a time on eight cores, so they read somewhat high. A bench with
+machine, before the ILFD was drawn, which ran eight benches at a time on eight cores, so they read
+somewhat high. The README gives those of the CI run of commit 7b278bc, on the extracted ILFD. A bench with
 mismatch samples runs once for each sample.
 
 .. list-table::

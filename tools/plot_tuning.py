@@ -31,7 +31,7 @@ def main():
     axes.set_ylabel("VCO frequency (MHz)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper left")
-    axes.set_title(f"VCO tuning curves with their loads ({sys.argv[2]}, schematic, vco bench)", fontsize=9)
+    axes.set_title(f"VCO tuning curves with their loads ({sys.argv[2]}, schematic VCO, extracted ILFD, vco bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[3])
     print(f"wrote {sys.argv[3]}")

@@ -23,35 +23,39 @@ devices under `spice/`, and the logic is SystemVerilog under `rtl/`.
 
 The tables give the state of every row of the specification and of the project's own rows. Every
 figure comes from the schematic (transistor netlists with junction areas and estimated wire
-loads), from the loop model built from schematic runs at the same corner, or from the RTL, as the
-source column says. All of them come from one run, the CI run of commit 08fbe37 on this machine
-(`signoff run signoff/hogard.toml -j 8`, verdict SIGNOFF OPEN), whose netlists, benches and RTL are
-those of this release, unless the row names another.
-`signoff run` measures them again in every CI run and writes them to
-`build/signoff/hogard/report.json`.
+loads), from the extracted layout, from the loop model built from block runs at the same corner, or
+from the RTL, as the source column says. The ILFD is drawn, and every bench that simulates it runs
+its extracted netlist with the other blocks as schematics, so the rows that rest on the ILFD say
+"extracted layout". All figures come from one run, the CI run of commit 7b278bc on this machine
+(`signoff run` on `signoff/hogard.toml` and `signoff/ilfd.toml` with four benches at a time), whose
+netlists, layout, benches and RTL are those of this release, unless the row names another. Its
+verdicts were SIGNOFF OPEN for the synthesizer, with only listed rows failing, and SIGNOFF PASS for
+the drawn ILFD. `signoff run` measures them again in every CI run and writes them to
+`build/signoff/hogard/report.json` and `build/signoff/ilfd/report.json`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| cover_low | at most 3120 MHz | 2965.7 MHz | 2840.1 MHz | 3080.4 MHz | schematic, vco bench |
-| cover_high | at least 3280 MHz | 3460.3 MHz | 3318.9 MHz | 3588.0 MHz | schematic, vco bench |
-| band_span | 80 to 150 MHz | 115.5 to 116.8 MHz | 95.6 to 98.4 MHz | 132.2 to 134.4 MHz | schematic, vco bench |
-| band_overlap | at least 0.333 | 0.464 or more | 0.351 or more | 0.536 or more | schematic, vco bench |
-| ilfd_margin_low | at least 20 MHz | 170.3 MHz or more | 150.7 MHz or more | 150.6 MHz or more | schematic, vco bench |
-| ilfd_margin_high | at least 20 MHz | 160.5 MHz or more | 111.4 MHz or more | 128.4 MHz or more | schematic, vco bench |
-| div32_margin | at least 10 % | 74.4 % | 38.5 % | 131.4 % | schematic, vco bench |
-| lock_time | at most 50 us | 31.26 us | 31.67 us | 32.49 us | model with the RTL, 24 cold starts a corner |
-| bandwidth | 2.5 to 6 MHz | 2.99 to 3.70 MHz | 3.13 to 3.39 MHz | 3.13 to 3.58 MHz | model |
-| phase_margin | at least 50 deg | 66.7 deg or more | 66.0 deg or more | 68.0 deg or more | model |
-| jitter | at most 1.5 ps (stretch 1.2) | | 1.326 ps | | model, an estimate |
+| cover_low | at most 3120 MHz | 2962.1 MHz | 2837.2 MHz | 3076.2 MHz | schematic VCO with the extracted ILFD, vco bench |
+| cover_high | at least 3280 MHz | 3455.1 MHz | 3314.3 MHz | 3581.4 MHz | schematic VCO with the extracted ILFD, vco bench |
+| band_span | 80 to 150 MHz | 115.1 to 116.4 MHz | 95.2 to 98.1 MHz | 131.3 to 134.0 MHz | schematic VCO with the extracted ILFD, vco bench |
+| band_overlap | at least 0.333 | 0.465 or more | 0.351 or more | 0.537 or more | schematic VCO with the extracted ILFD, vco bench |
+| ilfd_margin_low | at least 20 MHz | 146.5 MHz or more | 136.0 MHz or more | 164.4 MHz or more | extracted layout, vco bench |
+| ilfd_margin_high | at least 20 MHz | 140.7 MHz or more | 119.3 MHz or more | 136.0 MHz or more | extracted layout, vco bench |
+| ilfd_margin (drawn ILFD's own) | at least 20 MHz | 140.7 MHz | 119.3 MHz | 136.0 MHz | extracted layout, ilfd bench of `signoff/ilfd.toml` |
+| div32_margin | at least 10 % | 74.6 % | 38.6 % | 131.8 % | schematic, vco bench |
+| lock_time | at most 50 us | 31.26 us | 31.67 us | 32.49 us | model from the extracted ILFD and the schematics, with the RTL, 24 cold starts a corner |
+| bandwidth | 2.5 to 6 MHz | 2.88 to 3.68 MHz | 3.16 to 3.48 MHz | 3.04 to 3.57 MHz | model from the extracted ILFD and the schematics |
+| phase_margin | at least 50 deg | 66.6 deg or more | 65.6 deg or more | 68.1 deg or more | model from the extracted ILFD and the schematics |
+| jitter | at most 1.5 ps (stretch 1.2) | | 1.33 ps | | model from the extracted ILFD and the schematics, an estimate |
 | ref_spur | at most -40 dBc (stretch -45) | -66.9 dBc | -66.2 dBc | -67.9 dBc | schematic, pump bench |
 | duty | 45 to 55 %, 3 sigma of 12 samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | schematic, buffer bench |
 | dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | schematic, dcm bench |
-| power | at most 40 mW at tt | 14.29 mW | | | schematic, loop bench transistor run |
-| lock_typical, lock_corners | at most 10 ps | 2.69 ps | 0.29 ps | 3.05 ps | schematic, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
-| model_agreement | at most 20 % | 4.64 % | 4.03 % | 2.89 % | model against the schematic settling run |
+| power | at most 40 mW at tt | 14.43 mW | | | extracted ILFD and schematics, loop bench transistor run |
+| lock_typical, lock_corners | at most 10 ps | 2.33 ps | 1.37 ps | 1.49 ps | extracted ILFD and schematics, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
+| model_agreement | at most 20 % | 5.17 % | 4.56 % | 2.19 % | model against the settling run, extracted ILFD and schematics |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 failures in 12 cases | | | RTL, logic bench |
 | flow_violations and slack rows | 0 violations, no negative slack | not measured, the flow is not built yet | | | routed logic |
-| ilfd_area | reported | not measured, the ILFD is not drawn yet | | | extracted layout |
+| ilfd_area | reported | 28105 um2 | | | extracted layout, `signoff/hogard.toml` and `signoff/ilfd.toml` |
 
 The project adds its own rows for the design review's fixes and the blocks' budgets.
 
@@ -66,14 +70,14 @@ The project adds its own rows for the design review's fixes and the blocks' budg
 | clamp_high | -200 to 100 mV | 30.1 mV | -105.9 mV | 47.6 mV | schematic, clamp bench |
 | clamp_low | -200 to 100 mV | 64.1 mV | 24.2 mV | 61.8 mV | schematic, clamp bench |
 | force_settle | at most 390 ns | 100.0 ns | 87.7 ns | 64.1 ns | schematic, clamp bench |
-| release_unlocked | 0 | 0 | 0 | 0 | model, 24 releases a corner |
-| vco_slope | at most 8 % | 7.5 % | 6.4 % | 6.8 % | schematic, vco bench |
-| ilfd_lock_range | at least 11 % | 14.6 % | 12.1 % | 15.4 % | schematic, ilfd bench |
-| ilfd_code_step | at most 5 % | 3.68 % | 3.52 % | 3.91 % | schematic, ilfd bench |
-| ilfd_tracking_pole | at least 23 MHz | 46.9 MHz | 37.6 MHz | 45.6 MHz | schematic, ilfd bench |
-| ilfd_free_running | 608 to 672 MHz at tt | 644.2 MHz | | | schematic, ilfd bench |
-| ilfd_power | at most 2 mW at tt | 1.56 mW | | | schematic, ilfd bench |
-| ilfd_top_output | at most 1000 MHz | 782.1 MHz | 741.6 MHz | 822.4 MHz | schematic, ilfd bench |
+| release_unlocked | 0 | 0 | 0 | 0 | model from the extracted ILFD and the schematics, 24 releases a corner |
+| vco_slope | at most 8 % | 7.5 % | 5.8 % | 7.0 % | schematic VCO with the extracted ILFD, vco bench |
+| ilfd_lock_range | at least 11 % | 14.16 % | 11.57 % | 15.46 % | extracted layout, ilfd bench |
+| ilfd_code_step | at most 5 % | 3.61 % | 3.43 % | 3.81 % | extracted layout, ilfd bench |
+| ilfd_tracking_pole | at least 23 MHz | 45.4 MHz | 37.0 MHz | 49.6 MHz | extracted layout, ilfd bench |
+| ilfd_free_running | 608 to 672 MHz at tt | 640.2 MHz | | | extracted layout, ilfd bench |
+| ilfd_power | at most 2 mW at tt | 1.67 mW | | | extracted layout, ilfd bench |
+| ilfd_top_output | at most 1000 MHz | 775.0 MHz | 734.0 MHz | 816.2 MHz | extracted layout, ilfd bench |
 | div4_top | at least 1.3 | 4.72 | 3.64 | 5.87 | schematic, dividers bench |
 | divider_power | at most 500 uW at tt | 337.3 uW | | | schematic, dividers bench |
 
@@ -81,31 +85,32 @@ Rows not yet met, and the parts of the specification not built yet, are listed w
 in `signoff/pending`, which CI prints. The charge gain at V_lo is out of reach with this pump after
 three recorded attempts.
 
-The whole transistor loop at tt (`make lock` on commit 619d0eb, whose netlists are this release's)
-locked with a lock error of 0.95 ps and a static phase of -14.61 ps at 14.05 mW, with exactly 640
-VCO cycles in the last 32 reference cycles (schematic). The model's response to the same 1 ns step
-stays within 5.69 % of the step of it. The run took 4943 CPU-s.
+The whole transistor loop at tt (`make lock` on commit 619d0eb, before the ILFD was drawn, so with
+its schematic) locked with a lock error of 0.95 ps and a static phase of -14.61 ps at 14.05 mW, with
+exactly 640 VCO cycles in the last 32 reference cycles. The model's response to the same 1 ns step
+stays within 5.69 % of the step of it. The run took 4943 CPU-s. It has not been run on the extracted
+ILFD.
 
-The CI run took 41 minutes 49 seconds of wall time on eight cores and 145 CPU-minutes in all (user
-and system time of `.ci/run`, the three planted faults included). A second CI run on this machine,
-of commit 9556fb4 with the same netlists, benches and RTL, took 54 minutes 32 seconds and 191
-CPU-minutes, with the same verdict and figures. The benches' own cpu_s add up to
-121 CPU-minutes for the rows and 24 CPU-minutes for the faults, of which the filter fault's three
-model runs take 22. The loop bench takes 868 to 1053 CPU-s a
-corner, the model bench 454 to 532 s and the vco bench about 360 s.
+The CI run took 76 minutes 57 seconds of wall time with four benches at a time on eight cores,
+and 199.9 CPU-minutes in all (user and system time of `.ci/run`, the four planted faults and the
+drawn ILFD's configuration included), at the 200 CPU-minutes allowed. The loop bench took 1095,
+1032 and 1251 CPU-s at tt, ss and ff, the model bench 658, 667 and 579 s, the vco bench 566, 429
+and 499 s, and the drawn ILFD's own bench 390, 247 and 274 s. The filter fault's three model runs
+took 1662 s of wall time after the rows.
 
-Three faults are planted as patches on a copy of the project, each a slip that a designer could
+Four faults are planted as patches on a copy of the project, each a slip that a designer could
 make, and CI checks that each is caught: R2's strip length a decimal place off in the loop filter
-(caught by phase_margin, 20.6 to 28.6 degrees on the patched copy at tt, ss and ff in the same CI
-run), a bias servo strip typed on the wrong tap (caught by icp_r2_ratio), and the duty self-test's
-chopper starting in the wrong state (caught by the logic bench).
+(caught by phase_margin, 20.2 to 29.0 degrees on the patched copy at tt, ss and ff in the same CI run), a bias
+servo strip typed on the wrong tap (caught by icp_r2_ratio), the duty self-test's chopper starting
+in the wrong state (caught by the logic bench), and a via left out of the drawn ring's third stage
+(caught by LVS in `signoff/ilfd.toml`).
 
 ## Tools
 
 You need ngspice 45, Icarus Verilog 13, Magic and Netgen (for the drawn ILFD's DRC, LVS and
 extraction), a Python with the klayout module named by `$PYTHON_EXE` (for the layout), Python 3.11
-with `venv`, GNU make and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+with `venv`, GNU make and the `signoff` command. `signoff` is the project's sign-off tool. Its last
+line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. The PDK is sky130A under `$PDK_ROOT`. The Python environment (numpy, scipy, matplotlib,
 pytest, python-control and cocotb) is set up by make in `.venv`.
 

@@ -108,7 +108,7 @@ The logic runs these steps after por_n rises, and again after a write of CTRL.st
 | Gain | Counts ILFD cycles over 640 reference cycles at V_lo' and at V_hi'. Their difference sets icp_code so that Icp Kvco R2 over the reference holds its target |
 | Acquire | Releases vctrl, closes the loop and waits for equal reference and feedback counts |
 
-A cold start from por_n to lock takes 29.4 to 32.5 us over 156, 160 and 164 MHz and 8 initial feedback phases at each, at tt, ss and ff (the logic's RTL around the loop model with each corner's parameters, model bench in the CI run of commit 08fbe37 on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
+A cold start from por_n to lock takes 29.7 to 32.5 us over 156, 160 and 164 MHz and 8 initial feedback phases at each, at tt, ss and ff (the logic's RTL around the loop model with each corner's parameters, measured on the extracted ILFD and the other blocks' schematics, model bench in the CI run of commit 7b278bc on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
 forced to V_mid and the pump off, so the loop is never left at a rail. While the loop is closed
 the pump stops pumping up above V_hi' and down below V_lo', so vctrl can't run to a rail where the
 ILFD has slipped.
@@ -137,18 +137,20 @@ against the duty at the pin is given below.
 
 ## Electrical characteristics
 
-All figures in this table come from the CI run of commit 08fbe37 on this machine. Limits are the specification's.
+All figures in this table come from the CI run of commit 7b278bc on this machine, in which every
+bench that simulates the ILFD ran its extracted layout with the other blocks as schematics. Limits
+are the specification's.
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest frequency reached | band 0 at V_lo | 2965.7 MHz | 2840.1 MHz | 3080.4 MHz | at most 3120 MHz |
-| Highest frequency reached | band 7 at V_hi | 3460.3 MHz | 3318.9 MHz | 3588.0 MHz | at least 3280 MHz |
-| Band span | each of 8 bands, V_lo to V_hi | 115.5 to 116.8 MHz | 95.6 to 98.4 MHz | 132.2 to 134.4 MHz | 80 to 150 MHz |
-| VCO gain | average over V_lo to V_hi, each band | 145.8 to 147.5 MHz/V | 127.1 to 130.8 MHz/V | 159.0 to 161.6 MHz/V | |
-| Local slope against its average | 0.088 vdd steps | 7.5 % | 6.4 % | 6.8 % | at most 8 % (project) |
+| Lowest frequency reached | band 0 at V_lo | 2962.1 MHz | 2837.2 MHz | 3076.2 MHz | at most 3120 MHz |
+| Highest frequency reached | band 7 at V_hi | 3455.1 MHz | 3314.3 MHz | 3581.4 MHz | at least 3280 MHz |
+| Band span | each of 8 bands, V_lo to V_hi | 115.1 to 116.4 MHz | 95.2 to 98.1 MHz | 131.3 to 134.0 MHz | 80 to 150 MHz |
+| VCO gain | average over V_lo to V_hi, each band | 145.3 to 147.0 MHz/V | 126.6 to 130.4 MHz/V | 157.9 to 161.1 MHz/V | |
+| Local slope against its average | 0.088 vdd steps | 7.5 % | 5.8 % | 7.0 % | at most 8 % (project) |
 | VCO control node | over the bands | 587 to 765 fF | 599 to 790 fF | 578 to 743 fF | |
-| Tank swing | over the bands | 405 to 509 mV | 309 to 424 mV | 422 to 515 mV | |
-| ILFD lock margin below and above each band | calibrated code, weakest swing | 160.5 MHz or more | 111.4 MHz or more | 128.4 MHz or more | at least 20 MHz |
+| Tank swing | over the bands | 404 to 507 mV | 308 to 422 mV | 420 to 514 mV | |
+| ILFD lock margin below and above each band | calibrated code, weakest swing, extracted ILFD | 140.7 MHz or more | 119.3 MHz or more | 136.0 MHz or more | at least 20 MHz |
 | Reference spur | PFD and pump in lock | -66.9 dBc | -66.2 dBc | -67.9 dBc | at most -40 dBc |
 | Static phase offset | V_lo, V_mid and V_hi | -10.3 to -7.7 ps | -18.2 to -15.6 ps | -6.6 to -6.0 ps | -32 to 32 ps (project) |
 | Pump charge gain against its DC current | V_lo, V_mid and V_hi, icp_code 4 | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | -3 to 3 % (project), not met |
@@ -156,45 +158,47 @@ All figures in this table come from the CI run of commit 08fbe37 on this machine
 | Forced vctrl settling | V_hi' to V_lo' and V_lo' to V_mid | 100.0 ns | 87.7 ns | 64.1 ns | at most 390 ns (project) |
 | Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | 45 to 55 % |
 | Duty monitor error | 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | -1 to 1 % |
-| Power, closed loop | monitors idle | 14.29 mW | 13.66 mW | 15.13 mW | at most 40 mW at tt |
+| Power, closed loop | monitors idle | 14.43 mW | 13.69 mW | 15.25 mW | at most 40 mW at tt |
 
 The power comes from the transistor run of the loop bench, in lock, with the monitors idle. Block
 power at tt from the block benches of the same run is 5.98 mW for the VCO, 3.92 mW for the buffer,
-1.97 mW for the pump, 1.56 mW for the ILFD, 0.34 mW for the divide-by-4, reference divider and
-divide-by-32 together, 0.22 mW for the PFD and 0.13 mW for the bias (schematic). The PFD is over the
-plan's 0.2 mW, which the pending list records.
+1.97 mW for the pump, 1.67 mW for the ILFD (extracted layout), 0.34 mW for the divide-by-4,
+reference divider and divide-by-32 together, 0.22 mW for the PFD and 0.13 mW for the bias
+(schematic). The PFD is over the plan's 0.2 mW, which the pending list records.
 
 ## Loop dynamics
 
 The loop model (model/) is a sampled model of the type-II loop: the pump's charge per reference
 cycle with its clamps at V_lo' and V_hi', the filter's impedance, the VCO's measured tuning law and
 control node, the ILFD's tracking pole and its slip outside its lock range, and the dividers'
-delay. Its parameters are measured by the model bench on the schematic at the same corner. The
+delay. Its parameters are measured by the model bench at the same corner, on the ILFD's extracted
+layout and the other blocks' schematics. The
 calibration holds Icp Kvco R2 over the reference, so the bandwidth stays within about 25 % over the
 bands, references and corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every lock point that calibration reaches | 2.99 to 3.70 MHz | 3.13 to 3.39 MHz | 3.13 to 3.58 MHz | 2.5 to 6 MHz |
-| Phase margin with the sampling delay | 66.7 to 73.1 deg | 66.0 to 69.9 deg | 68.0 to 72.9 deg | at least 50 deg |
+| Bandwidth, every lock point that calibration reaches | 2.88 to 3.68 MHz | 3.16 to 3.48 MHz | 3.04 to 3.57 MHz | 2.5 to 6 MHz |
+| Phase margin with the sampling delay | 66.6 to 73.5 deg | 65.6 to 69.8 deg | 68.1 to 73.2 deg | at least 50 deg |
 | Lock time, cold start with calibration | 31.26 us | 31.67 us | 32.49 us | at most 50 us |
-| Slowest acquisition from V_mid, 24 releases | 2.18 us | 2.50 us | 1.66 us | |
-| Model against the settling run after a 1 ns step | 4.64 % | 4.03 % | 2.89 % | at most 20 % |
-| Lock error, settling run, last 32 cycles | 2.69 ps | 0.29 ps | 3.05 ps | at most 10 ps |
-| Static phase, settling run | 2.34 ps | -30.62 ps | -8.38 ps | |
+| Slowest acquisition from V_mid, 24 releases | 2.15 us | 2.66 us | 1.67 us | |
+| Model against the settling run after a 1 ns step | 5.17 % | 4.56 % | 2.19 % | at most 20 % |
+| Lock error, settling run, last 32 cycles | 2.33 ps | 1.37 ps | 1.49 ps | at most 10 ps |
+| Static phase, settling run | 2.06 ps | -25.08 ps | -7.99 ps | |
 
-The figures come from the model bench (model) and the loop bench (schematic settling run against
-the model) in the CI run of commit 08fbe37 on this machine. The loop bench runs at the lock point where the model predicts the
-least margin (160 MHz, band 4, icp_code 7 at tt, 160 MHz, band 6, icp_code 10 at ss and 156 MHz,
-band 0, icp_code 3 at ff). Its transistor check from lock corrects a 1 ns lead by 818.8, 791.0 and
-794.4 ps over 10 reference cycles at tt, ss and ff, against 868.5, 806.4 and 872.1 ps that the
-model predicts and -47.2, -27.1 and -92.8 ps of drift in the same window with the loop open, and
-makes exactly 200 VCO cycles in each.
+The figures come from the model bench (model) and the loop bench (settling run against the model,
+extracted ILFD and schematics) in the CI run of commit 7b278bc on this machine. The loop bench runs
+at the lock point where the model predicts the least margin (160 MHz, band 4, icp_code 7 at tt,
+156 MHz, band 5, icp_code 10 at ss and 156 MHz, band 0, icp_code 3 at ff). Its transistor check
+from lock corrects a 1 ns lead by 841.7, 762.3 and 791.3 ps over 10 reference cycles at tt, ss and
+ff, against 866.4, 826.8 and 846.7 ps that the model predicts and -44.2, -52.1 and -84.5 ps of
+drift in the same window with the loop open, and makes exactly 200 VCO cycles in each.
 
 ## Jitter
 
-Integrated jitter from 10 kHz to 80 MHz at ss is 1.326 ps, against the limit of 1.5 ps and the
-stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit 08fbe37 on this machine): the VCO's noise from
+Integrated jitter from 10 kHz to 80 MHz at ss is 1.330 ps, against the limit of 1.5 ps and the
+stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit 7b278bc on this
+machine, with the ILFD's extracted layout and the other blocks' schematics): the VCO's noise from
 .noise at its bias points through the cycle, weighted by the impulse sensitivity function from
 small charge kicks in one transient of the settled VCO, and the pump, PFD, ILFD, reference path,
 filter and bias as further sources, each shaped by its transfer function through the loop.
@@ -202,11 +206,11 @@ filter and bias as further sources, each shaped by its transfer function through
 | Source | Jitter at ss |
 |---|---|
 | Pump | 1.229 ps |
-| Bias | 0.344 ps |
-| VCO | 0.319 ps |
-| Dividers and PFD | 0.146 ps |
+| Bias | 0.343 ps |
+| VCO | 0.327 ps |
+| Dividers and PFD | 0.162 ps |
 | Filter | 0.074 ps |
-| ILFD | 0.044 ps |
+| ILFD | 0.058 ps |
 | Buffer | 0.026 ps |
 | Reference path (for information) | 0.072 ps |
 
@@ -218,13 +222,15 @@ the control window.
 
 ## Lock transient
 
-The whole synthesizer on transistors at tt (`make lock` on commit 619d0eb, whose netlists are this
-release's, schematic) starts in lock at 160 MHz, band 4, ILFD code 8 and icp_code 7, takes a 1 ns
-reference phase step 21 ns later, and runs for 2 us. Over its last 32 reference cycles the feedback
-edges stay within 0.95 ps of each other at a static phase of -14.61 ps, with exactly 640 VCO
-cycles, and the synthesizer draws 14.05 mW. The model's response to the same reference edges stays
-within 5.69 % of the step of the transistor loop's (largest at 215 ns). The two-run form of the
-loop bench, which CI runs at every corner, gives the figures in the table under Loop dynamics.
+The whole synthesizer on transistors at tt (`make lock` on commit 619d0eb, before the ILFD was
+drawn, so with the ILFD's schematic and the other blocks' netlists of this release) starts in lock
+at 160 MHz, band 4, ILFD code 8 and icp_code 7, takes a 1 ns reference phase step 21 ns later, and
+runs for 2 us. Over its last 32 reference cycles the feedback edges stay within 0.95 ps of each
+other at a static phase of -14.61 ps, with exactly 640 VCO cycles, and the synthesizer draws
+14.05 mW. The model's response to the same reference edges stays within 5.69 % of the step of the
+transistor loop's (largest at 215 ns). It has not been run on the extracted ILFD. The two-run form
+of the loop bench, which CI runs at every corner on the extracted ILFD, gives the figures in the
+table under Loop dynamics.
 
 ![Whole transistor loop after a 1 ns phase step at tt](img/lock_transient.png)
 
@@ -248,6 +254,13 @@ and start-up timer. inj and ilfd_out sit at opposite edges, and the code bits, i
 at the bottom edge.
 
 ![Drawn ILFD, written by layout/hogard_ilfd.py](img/ilfd_layout.png)
+
+The cell is 91.1 by 308.4 um, and its area is 28105 um2 (hogard_ilfd.area_um2 in the CI run of
+commit 7b278bc, extracted layout). It has no DRC error in the kit's KLayout deck or in Magic's full
+rules, and LVS matches its schematic. Antenna rules are not run. In its own sign-off configuration
+(`signoff/ilfd.toml`, verdict SIGNOFF PASS in that run) the bench injects the extracted ILFD from
+the tuned bands of the schematic VCO at the same corner, and the smallest lock margin beyond a band
+end at the calibrated code is 140.7, 119.3 and 136.0 MHz at tt, ss and ff, against at least 20 MHz.
 
 Magic puts 8.8 to 10.1 fF of wiring on each ring node and 11.3 fF on the tail, and the drawn ring
 runs at 0.85 of its schematic's speed. The bias DAC is sized on the extracted netlist, 53 diode
