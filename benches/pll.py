@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """HOGARD loop model and loop benches"""
 
-import copy
 import dataclasses
 import math
 import os
@@ -469,45 +468,13 @@ def calibrated(measured, params, f_ref):
     return band, code, calibration.icp_code(high - low)
 
 
-def releases(params, band, ilfd_code, icp_code, f_ref, phases, forced=3e-6, run=12e-6, seed=0):
-    """model.acquire.acquire at each feedback phase. The loop held at V_mid up to the release does
-    not depend on the phase, so it runs once and each phase goes on from a copy of it."""
-    loop = Loop(params, seed=seed)
-    loop.set_inputs(0.0, en=1, band=band, ilfd_code=ilfd_code, icp_code=icp_code, vctrl_force=1,
-                    vctrl_sel=acquire.V_MID)
-    period = 1 / f_ref
-    release = params.start_time + forced
-    edge = 0.5 * period
-    while edge < release:
-        loop.reference_edge(edge)
-        loop.advance(edge)
-        edge += period
-    held, first = loop, edge
-
-    # release at each phase, as acquire does from its first edge after the release
-    for phase_shift in phases:
-        loop, edge = copy.deepcopy(held), first
-        references, feedback, low, high = [], [], math.inf, -math.inf
-        while edge < release + run:
-            if not references:
-                loop.shift_feedback(phase_shift)
-                loop.set_inputs(edge, vctrl_force=0)
-            loop.reference_edge(edge)
-            events = loop.advance(edge)
-            references.append(edge)
-            feedback += [event.time for event in events if event.signal == "clk_fb"]
-            low, high = min(low, loop.vctrl), max(high, loop.vctrl)
-            edge += period
-        yield acquire.settle(np.array(references), np.array(feedback), release, phase_shift, low, high)
-
-
 def release_sweep(measured, params):
     """Acquisition from V_mid at RELEASE_PHASES feedback phases a reference (design review R1)."""
     worst, unlocked, slips, highest = 0.0, 0, 0, -math.inf
     for f_ref in REFERENCES:
         band, code, icp_code = calibrated(measured, params, f_ref)
         phases = [index / RELEASE_PHASES for index in range(RELEASE_PHASES)]
-        for found in releases(params, band, code, icp_code, f_ref, phases):
+        for found in acquire.acquire_phases(params, band, code, icp_code, f_ref, phases):
             if math.isnan(found.lock_time):
                 unlocked += 1
             else:

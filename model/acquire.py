@@ -1,5 +1,6 @@
 """Acquisition from V_mid over a cycle of feedback phases"""
 
+import copy
 import math
 from dataclasses import dataclass
 
@@ -24,24 +25,37 @@ class Acquisition:
 def acquire(params, band, ilfd_code, icp_code, f_ref, phase, forced=3e-6, run=12e-6, seed=0):
     """Force V_mid until forced past the start, then release on a reference edge with the feedback
     moved by phase (cycles), as calibration leaves the loop, and follow it for run."""
+    return next(acquire_phases(params, band, ilfd_code, icp_code, f_ref, (phase,), forced, run, seed))
+
+
+def acquire_phases(params, band, ilfd_code, icp_code, f_ref, phases, forced=3e-6, run=12e-6, seed=0):
+    """acquire at each of phases. The loop held at V_mid up to the release does not depend on the
+    phase, so it runs once and each phase goes on from a copy of it."""
     loop = Loop(params, seed=seed)
     loop.set_inputs(0.0, en=1, band=band, ilfd_code=ilfd_code, icp_code=icp_code, vctrl_force=1, vctrl_sel=V_MID)
     period = 1 / f_ref
     release = params.start_time + forced
-    references, feedback, low, high = [], [], math.inf, -math.inf
     edge = 0.5 * period
-    while edge < release + run:
-        if edge >= release and not references:
-            loop.shift_feedback(phase)
-            loop.set_inputs(edge, vctrl_force=0)
+    while edge < release:
         loop.reference_edge(edge)
-        events = loop.advance(edge)
-        if edge >= release:
+        loop.advance(edge)
+        edge += period
+    held, first = loop, edge
+
+    # release on the first edge after the release time
+    for phase in phases:
+        loop, edge = copy.deepcopy(held), first
+        loop.shift_feedback(phase)
+        loop.set_inputs(edge, vctrl_force=0)
+        references, feedback, low, high = [], [], math.inf, -math.inf
+        while edge < release + run:
+            loop.reference_edge(edge)
+            events = loop.advance(edge)
             references.append(edge)
             feedback += [event.time for event in events if event.signal == "clk_fb"]
             low, high = min(low, loop.vctrl), max(high, loop.vctrl)
-        edge += period
-    return settle(np.array(references), np.array(feedback), release, phase, low, high)
+            edge += period
+        yield settle(np.array(references), np.array(feedback), release, phase, low, high)
 
 
 def settle(references, feedback, release, phase, low, high):

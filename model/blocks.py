@@ -13,8 +13,7 @@ OPTIONS = ".options method=trap"
 # The pump's and the ILFD's chirp transients run on KLU like the tuning runs. The ILFD's free-running
 # map stays on the default solver, because at ff its late windows lie within 0.1 MHz of their limit
 # and KLU moved one across it.
-TRANSIENT = ".options method=trap klu"
-FAST = TRANSIENT
+FAST = ".options method=trap klu"
 VCO_STEP = 6.25e-12
 TAP_FRACTIONS = (0.13, 0.25, 0.47, 0.69, 0.81)
 SETTLED_HZ = 1e6
@@ -366,7 +365,7 @@ def pump_codes_deck(vdd, includes, level, code, name):
     codes = "\n".join(f"vicp{bit} icp{bit} 0 pwl({stepped([(c >> bit) & 1 for c in sequence], ends, vdd)})"
                       for bit in range(4))
     up = [1] * 16 + [0]
-    return PUMP_CODES.format(includes=includes, options=TRANSIENT, bias=PUMP_BIAS.format(vdd=vdd), vdd=vdd,
+    return PUMP_CODES.format(includes=includes, options=FAST, bias=PUMP_BIAS.format(vdd=vdd), vdd=vdd,
                              up=stepped(up, ends, vdd), upb=stepped([1 - u for u in up], ends, vdd), codes=codes,
                              level=level, step=CODE_STEP, stop=stop, name=name)
 
@@ -582,7 +581,7 @@ def pump_charge_deck(vdd, includes, code, levels, f_ref, name):
     stop = ref[-1] + period / 2
     text = "".join(PUMP_LEVEL.format(level=level, stop=stop, step=CHARGE_STEP, name=name, index=index)
                    for index, level in enumerate(levels))
-    return PUMP_CHARGE.format(code=code, includes=includes, options=TRANSIENT, vdd=vdd,
+    return PUMP_CHARGE.format(code=code, includes=includes, options=FAST, vdd=vdd,
                               ref_points=drive_points(ref, period, vdd),
                               fb_points=drive_points(ref + skews, period, vdd),
                               codes=code_sources("icp", code, 4, vdd), levels=text)
@@ -751,7 +750,7 @@ def ilfd_tracking(folder, includes, vdd, code, f_start, f_stop, amplitude):
     sweep = (f_stop - f_start) / rate
     drive = (f"bdrive drive 0 v = {amplitude:.4f}*sin(2*pi*({f_start:.6e}*time + "
              f"{0.5 * rate:.6e}*pow(max(time - {CHIRP_HOLD:g}, 0), 2)))")
-    deck = ILFD.format(title=f"hogard_ilfd tracking, code {code}", includes=includes, options=TRANSIENT, vdd=vdd,
+    deck = ILFD.format(title=f"hogard_ilfd tracking, code {code}", includes=includes, options=FAST, vdd=vdd,
                        codes=code_sources("ilfd", code, 4, vdd), drive=drive,
                        points=ILFD_RUN.format(step=VCO_STEP, stop=CHIRP_HOLD + sweep, name=name), name=name)
     ngspice.run(deck, folder / name, name)
@@ -802,7 +801,7 @@ def ilfd_edge(folder, includes, vdd, code, f_start, reach, amplitude):
     rate = EDGE_RATE if reach > 0 else -EDGE_RATE
     drive = (f"bdrive drive 0 v = {amplitude:.4f}*sin(2*pi*({f_start:.6e}*time + "
              f"{0.5 * rate:.6e}*pow(max(time - {CHIRP_HOLD:g}, 0), 2)))")
-    deck = ILFD.format(title=f"hogard_ilfd lock edge, code {code}", includes=includes, options=TRANSIENT, vdd=vdd,
+    deck = ILFD.format(title=f"hogard_ilfd lock edge, code {code}", includes=includes, options=FAST, vdd=vdd,
                        codes=code_sources("ilfd", code, 4, vdd), drive=drive,
                        points=ILFD_RUN.format(step=VCO_STEP, stop=CHIRP_HOLD + reach / rate, name=name), name=name)
     ngspice.run(deck, folder / name, name)

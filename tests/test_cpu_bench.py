@@ -32,7 +32,7 @@ def same(first, second):
 def test_releases_from_one_held_loop_match_separate_acquisitions():
     phases = (0.625, 0.0)
     print("acquiring from V_mid at two feedback phases, shared and separate")
-    shared = list(pll.releases(PARAMS, 3, 8, 6, 160e6, phases))
+    shared = list(acquire.acquire_phases(PARAMS, 3, 8, 6, 160e6, phases))
     for found, phase in zip(shared, phases):
         alone = acquire.acquire(PARAMS, 3, 8, 6, 160e6, phase)
         assert found.phase == phase
@@ -44,7 +44,7 @@ def test_releases_from_one_held_loop_match_separate_acquisitions():
 
 
 def test_releases_give_nothing_without_phases():
-    assert list(pll.releases(PARAMS, 3, 8, 6, 160e6, ())) == []
+    assert list(acquire.acquire_phases(PARAMS, 3, 8, 6, 160e6, ())) == []
 
 
 def test_gain_counts_run_once_for_each_parameter_set():
