@@ -29,7 +29,7 @@ layout:
 	@mkdir -p build/gds doc/img
 	$(PYTHON_EXE) layout/hogard_ilfd.py build/gds/hogard_ilfd.gds doc/img/ilfd_layout.png
 
-# Magic's extraction of the drawn ILFD through signoff, with its parallel fingers merged for the benches
+# Magic's extraction of the drawn ILFD through signoff, its parallel fingers and long resistor chains merged for the benches
 pex: layout
 	signoff extract layout/pex.toml hogard_ilfd
 	python3 tools/merge_devices.py build/extracted/hogard_ilfd.spice build/pex/hogard_ilfd.spice

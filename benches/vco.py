@@ -563,16 +563,7 @@ def ilfd_rows(folder, includes, vdd, q):
     began = clock.time()
 
     # tune every band at the ends of the control window
-    curves, swings = {}, {}
-    for band in BANDS:
-        name = f"band{band}"
-        ngspice.run(band_deck(band, vdd, q, name, includes, ENDS), folder, name)
-        found = settled_points(folder, includes, vdd, q, band, ENDS)
-        curves[band] = np.array([point[0] for point in found])
-        swings[band] = min(point[1] for point in found)
-        print(f"band {band}: {curves[band][0]:.1f} to {curves[band][-1]:.1f} MHz, "
-              f"swing {swings[band] * 1e3:.0f} mV, {clock.time() - began:.0f} s", flush=True)
-
+    curves, swings, _, _ = tune_bands(folder, includes, vdd, q, began, ENDS)
     margins, chosen = ilfd_margins(folder, includes, vdd, curves, swings, began)
 
     # sweep the band that comes nearest a lock edge, with the tank itself driving the ILFD
@@ -695,22 +686,31 @@ def run_bench(mode):
         tuning_rows(folder, includes, vdd, q)
 
 
-def tuning_rows(folder, includes, vdd, q):
-    window = (WINDOW[1] - WINDOW[0]) * vdd
-    volts = POINTS * vdd
-    began = clock.time()
-    # tune every band
+def tune_bands(folder, includes, vdd, q, began, indices=None):
+    """Frequency in MHz at the tuning points of every band, all of them with the control node's
+    capacitance or the listed ones alone, and each band's weakest swing and the points' powers."""
     curves, swings, powers, control = {}, {}, [], {}
     for band in BANDS:
         name = f"band{band}"
-        log = ngspice.run(band_deck(band, vdd, q, name, includes), folder, name)
-        control[band] = control_capacitance(log, name)
-        found = settled_points(folder, includes, vdd, q, band)
+        log = ngspice.run(band_deck(band, vdd, q, name, includes, indices), folder, name)
+        if indices is None:
+            control[band] = control_capacitance(log, name)
+        found = settled_points(folder, includes, vdd, q, band, indices)
         curves[band] = np.array([point[0] for point in found])
         swings[band] = min(point[1] for point in found)
         powers += [point[2] for point in found]
         print(f"band {band}: {curves[band][0]:.1f} to {curves[band][-1]:.1f} MHz, "
               f"swing {swings[band] * 1e3:.0f} mV, {clock.time() - began:.0f} s", flush=True)
+    return curves, swings, powers, control
+
+
+def tuning_rows(folder, includes, vdd, q):
+    window = (WINDOW[1] - WINDOW[0]) * vdd
+    volts = POINTS * vdd
+    began = clock.time()
+
+    # tune every band
+    curves, swings, powers, control = tune_bands(folder, includes, vdd, q, began)
 
     # write the curves for the plot
     with open(folder / "tuning.csv", "w") as table:

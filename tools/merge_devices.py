@@ -142,7 +142,7 @@ def merge(text):
     for line in text.splitlines():
         words = line.split()
         model = next((word for word in words if MOS.match(word)), None)
-        if not words or not words[0][:1] in "Xx" or model is None:
+        if not words or words[0][:1] not in "Xx" or model is None:
             lines.append(line)
             continue
         at = words.index(model)

@@ -93,7 +93,9 @@ ILFD.
 
 The CI run took 76 minutes 57 seconds of wall time with four benches at a time on eight cores,
 and 199.9 CPU-minutes in all (user and system time of `.ci/run`, the four planted faults and the
-drawn ILFD's configuration included), at the 200 CPU-minutes allowed. The loop bench took 1095,
+drawn ILFD's configuration included), at the 200 CPU-minutes allowed. The benches' own cpu_s in
+that run add up to 196.7 CPU-minutes: 152.6 for the synthesizer's rows, 29.0 for its faults and
+15.2 for the drawn ILFD's bench. The loop bench took 1095,
 1032 and 1251 CPU-s at tt, ss and ff, the model bench 658, 667 and 579 s, the vco bench 566, 429
 and 499 s, and the drawn ILFD's own bench 390, 247 and 274 s. The filter fault's three model runs
 took 1662 s of wall time after the rows.
