@@ -28,7 +28,9 @@ from the RTL, as the source column says. The ILFD is drawn, and every bench that
 its extracted netlist with the other blocks as schematics, so the rows that rest on the ILFD say
 "extracted layout". All figures come from one run, the CI run of commit 7b278bc on this machine
 (`signoff run` on `signoff/hogard.toml` and `signoff/ilfd.toml` with four benches at a time), whose
-netlists, layout, benches and RTL are those of this release, unless the row names another. Its
+netlists, layout and RTL are those of this release, unless the row names another. Two bench
+functions were merged after it (commits ca98a55 and 497c699), and the model, vco and ILFD benches
+at ss then printed the same figures (development runs rev_model_ss, rev_vco_ss and rev_ilfd_ss). Its
 verdicts were SIGNOFF OPEN for the synthesizer, with only listed rows failing, and SIGNOFF PASS for
 the drawn ILFD. `signoff run` measures them again in every CI run and writes them to
 `build/signoff/hogard/report.json` and `build/signoff/ilfd/report.json`.
