@@ -21,7 +21,7 @@ $(VENV)/ready: requirements.txt
 lock: $(VENV)/ready
 	HOGARD_LOOP=whole signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/hogard.sim.loop/spec/loop/tt/whole/wave.txt 1.8 \
-		doc/img/lock_transient.png "Whole transistor loop after a 1 ns phase step (tt, schematic, make lock)"
+		doc/img/lock_transient.png "Whole transistor loop after a 1 ns phase step (tt, extracted ILFD, make lock)"
 
 # drawn ILFD and its picture; PYTHON_EXE is a Python with the klayout module
 layout:

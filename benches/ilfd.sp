@@ -173,7 +173,9 @@ echo "nearest code to 3.2 GHz: $keep[1]"
 * find the lock edges with chirps outward from 5*f_free at 0.35 V
 * Each ramp runs at 8 MHz/ns to 5 % of the centre and then at 0.5 MHz/ns until the phase drifts by
 * 0.9 rad. A slip during the fast part is measured again at the slow rate from the start. A chirp finds
-* the edge late, because the ring's phase turns slowly near it, so the range reads somewhat high.
+* the edge late, because the ring's phase turns slowly near it, by an amount that grows as the rate
+* to the power 2/3. A second ramp at 0.125 MHz/ns through the edge therefore gives the edge at zero
+* rate, 0.658 of the step between the two readings beyond the slower one.
 set fstart = $keep[2]
 foreach direction 1 -1
   let tf = 0.05*$fstart/8e15
@@ -216,8 +218,52 @@ foreach direction 1 -1
     let done = $state[3]
     let attempt = attempt + 1
   end
-  let edge = ($fstart + shift)/1e6
-  echo "direction $direction: edge $&edge MHz"
+  let edgefast = ($fstart + shift)/1e6
+  set fastedge = "$&edgefast"
+
+* run the slower ramp from 25 MHz short of the first reading to 10 MHz past it
+  let tf = (abs(shift) - 25e6)/8e15
+  if tf < 0
+    let tf = 0
+  end
+  let rf = $direction*8e15
+  let rs = $direction*0.125e15
+  let tstop = 20n + tf + 280n
+  let tfns = tf/1e-9
+  set chirp = ( "$&tfns" "$&tstop" )
+  alter Vfast dc = $direction*8
+  alter Vslow dc = $direction*0.125
+  alter Vfasttime dc = $chirp[1]
+  stop when v(drift) < 0.62
+  tran 6.25p $chirp[2] 0 6.25p
+  let tend = time[length(time) - 1]
+  let tramp = tend - 20n - 1.4n
+  let slowshift = rf*tf + rs*(tramp - tf)
+  let ran_out = 0
+  if tend > tstop - 10p
+    let ran_out = 1
+  end
+  let too_soon = 0
+  if tramp < tf + 3n
+    let too_soon = 1
+  end
+  set state = ( "$&slowshift" "$&ran_out" "$&too_soon" )
+  destroy all
+  delete all
+  if $state[2] > 0
+    echo "error: the 0.125 MHz/ns ramp held lock to 10 MHz past the 0.5 MHz/ns reading of $fastedge MHz"
+  end
+  if $state[3] > 0
+    echo "error: the 0.125 MHz/ns ramp slipped on its fast part"
+  end
+  let edgefast = $fastedge
+  let edgeslow = ($fstart + $state[1])/1e6
+  let lead = $direction*(edgefast - edgeslow)
+  if lead < -1
+    echo "error: the 0.125 MHz/ns ramp read the edge at $&edgeslow MHz, beyond the 0.5 MHz/ns reading"
+  end
+  let edge = edgeslow - 0.658*(edgefast - edgeslow)
+  echo "direction $direction: edge $&edgefast MHz at 0.5 MHz/ns, $&edgeslow MHz at 0.125 MHz/ns, $&edge MHz at zero rate"
   if $direction > 0
     set high35 = "$&edge"
   else

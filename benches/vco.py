@@ -340,10 +340,21 @@ def whole_steps(stop, step):
 
 
 def control_capacitance(log, name):
-    for line in log.splitlines():
-        if line.startswith("control_node_farad"):
-            return float(line.split()[1])
-    raise ngspice.SimulationError(f"{name}: no control node capacitance in the log")
+    """Control node capacitance in farads, from the one echo line of ngspice's standard output."""
+    found = [line.split() for line in log.splitlines() if line.startswith("control_node_farad")]
+    if not found:
+        raise ngspice.SimulationError(f"{name}: no control node capacitance in the log")
+    if len(found) > 1 or len(found[0]) != 2:
+        raise ngspice.SimulationError(f"{name}: the control node capacitance line is garbled: {found}")
+    try:
+        farad = float(found[0][1])
+    except ValueError:
+        raise ngspice.SimulationError(f"{name}: the control node capacitance is no number: {found[0][1]}") from None
+
+    # A value outside 1 fF to 1 nF is a line cut short, such as a mantissa without its exponent.
+    if not 1e-15 < farad < 1e-9:
+        raise ngspice.SimulationError(f"{name}: a control node capacitance of {farad:g} F is a garbled line")
+    return farad
 
 
 def measure_point(path, vdd, run=RUN):

@@ -31,21 +31,25 @@ def run(deck_text, folder, name, timeout=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    notes = folder / f"{name}.err"
 
     # run one ngspice in batch mode, single-threaded through the deck's control block
-    with open(log, "w") as out:
+    # Keep stderr in its own file, because a note written there can land inside a printed line.
+    with open(log, "w") as out, open(notes, "w") as err:
         try:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=timeout).returncode
+                                    stderr=err, timeout=timeout).returncode
         except subprocess.TimeoutExpired as expired:
             raise SimulationError(f"{deck}: no result within {timeout} s") from expired
     text = log.read_text(errors="replace")
+    noted = notes.read_text(errors="replace")
 
     if status != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {status}, see {log}")
-    for line in text.lower().splitlines():
-        if any(marker in line for marker in FAILURE_MARKERS) and "warning" not in line:
-            raise SimulationError(f"{deck}: {line.strip()} (see {log})")
+        raise SimulationError(f"{deck}: ngspice exited with {status}, see {log} and {notes}")
+    for source, lines in ((log, text), (notes, noted)):
+        for line in lines.lower().splitlines():
+            if any(marker in line for marker in FAILURE_MARKERS) and "warning" not in line:
+                raise SimulationError(f"{deck}: {line.strip()} (see {source})")
     return text
 
 

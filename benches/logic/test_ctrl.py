@@ -27,6 +27,7 @@ FEEDBACK_PHASE = float(os.environ.get("HOGARD_FEEDBACK_PHASE", "0"))
 PHASES = int(os.environ.get("HOGARD_PHASES", "1"))
 
 NOMINAL_REFERENCE = 160e6
+REFERENCE_LOW, REFERENCE_HIGH = 156e6, 164e6
 LOCK_LIMIT_US = 50
 WAIT_LIMIT_US = 80
 V_MID = 2
@@ -522,27 +523,96 @@ async def count_releases(dut, plant, seen):
             seen["releases"] += 1
 
 
+# Reference step plan
+# Margins are at the VCO. The band guard is three units of the band window's count, so that the logic
+# picks the model's nearest band at both references.
+STEP_MARGIN = 15e6
+BAND_GUARD = 7.5e6
+STEP_GRID = [REFERENCE_LOW + 0.5e6 * index for index in range(17)]
+V_LO_TAP, V_HI_TAP = 0, 4
+
+
+def band_choice(params, reference_hz):
+    """Band whose frequency at V_mid is nearest 20 times the reference in the model, and the distance
+    of that target from halfway to the next nearest band, Hz."""
+    target = params.ilfd_ratio * params.div4_ratio * reference_hz
+    errors = sorted((abs(TuningLaw(params.tuning_vctrl, hertz).frequency(params.tap(V_MID)) - target), band)
+                    for band, hertz in enumerate(params.tuning_hz))
+    return errors[0][1], (errors[1][0] - errors[0][0]) / 2
+
+
 def nearest_band(params, reference_hz):
     """Band whose frequency at V_mid is nearest 20 times the reference, in the model."""
-    target = params.ilfd_ratio * params.div4_ratio * reference_hz
-    errors = [abs(TuningLaw(params.tuning_vctrl, hertz).frequency(params.tap(V_MID)) - target)
-              for hertz in params.tuning_hz]
-    return errors.index(min(errors))
+    return band_choice(params, reference_hz)[0]
+
+
+def band_reach(params, band):
+    """Band's frequencies at V_lo' and V_hi', the clamps of the loop."""
+    law = TuningLaw(params.tuning_vctrl, params.tuning_hz[band])
+    return law.frequency(params.tap(V_LO_TAP)), law.frequency(params.tap(V_HI_TAP))
+
+
+def step_margin(params, band, start_hz, stepped_hz):
+    """How far 20 times the stepped reference lies beyond the band's reach, Hz (negative if inside)."""
+    bottom, top = band_reach(params, band)
+    target = params.ilfd_ratio * params.div4_ratio * stepped_hz
+    return target - top if stepped_hz > start_hz else bottom - target
+
+
+def step_plan(params):
+    """Start and stepped references in the reference range, both clear of a band boundary, whose step
+    takes 20 times the reference at least STEP_MARGIN beyond the start band's reach.
+
+    The start nearest 160 MHz is taken, then the widest margin. With no such pair, the pair of widest
+    margin is returned for the case to report.
+    """
+    plans = []
+    for start in STEP_GRID:
+        band, guard = band_choice(params, start)
+        if guard < BAND_GUARD:
+            continue
+        for stepped in STEP_GRID:
+            if stepped == start or band_choice(params, stepped)[1] < BAND_GUARD:
+                continue
+            margin = step_margin(params, band, start, stepped)
+            plans.append((margin < STEP_MARGIN, abs(start - NOMINAL_REFERENCE), -margin, start, stepped, band))
+    if not plans:
+        raise AssertionError("no reference in the range lies clear of a band boundary")
+    ready = [plan for plan in plans if not plan[0]]
+    chosen = min(ready) if ready else min(plans, key=lambda plan: plan[2])
+    return chosen[3], chosen[4], chosen[5], -chosen[2]
 
 
 @cocotb.test()
 async def reference_step(dut):
-    """The reference steps in lock from 160 to 164 MHz, beyond the top of the locked band: STATUS.lol
+    """The reference steps in lock beyond the reach of the locked band at V_lo' or V_hi': STATUS.lol
     and irq are set without ref_lost, the loop is released once more with the same codes, and then
-    the logic calibrates again and locks at 164 MHz in the band nearest 3.28 GHz at V_mid."""
-    stepped = 164e6
+    the logic calibrates again and locks at the new reference in the band nearest 20 times it at V_mid.
+
+    The start and stepped references come from the parameter file, within 156 to 164 MHz, so that the
+    step leaves the band by at least STEP_MARGIN at the VCO. A file that allows no such step fails.
+    """
     params = Params.load(PARAMS_PATH)
-    host, plant, _ = await cold_start(dut, NOMINAL_REFERENCE, params=params)
-    assert await wait_for(dut.lock, 1, WAIT_LIMIT_US), "no first lock"
+    start_hz, stepped, planned, margin = step_plan(params)
+    ratio = params.ilfd_ratio * params.div4_ratio
+    if margin < STEP_MARGIN:
+        problem = (f"no step within {REFERENCE_LOW / 1e6:g} to {REFERENCE_HIGH / 1e6:g} MHz leaves its band by "
+                   f"{STEP_MARGIN / 1e6:g} MHz: at best {start_hz / 1e6:g} to {stepped / 1e6:g} MHz leaves band "
+                   f"{planned} by {margin / 1e6:.1f} MHz")
+        record("reference_step", problem)
+        raise AssertionError(problem)
+    host, plant, _ = await cold_start(dut, start_hz, params=params)
+    assert await wait_for(dut.lock, 1, WAIT_LIMIT_US), f"no first lock at {start_hz / 1e6:g} MHz"
     codes = decode_cal(await host.read(CAL))
-    top = TuningLaw(params.tuning_vctrl, params.tuning_hz[codes["band"]]).frequency(params.tap(4))
-    assert top < 20 * stepped, (f"band {codes['band']} reaches {top / 1e9:.4f} GHz at V_hi', so a step to "
-                                f"{stepped / 1e6:g} MHz would not unlock the loop")
+    margin = step_margin(params, codes["band"], start_hz, stepped)
+    bottom, top = band_reach(params, codes["band"])
+    reach = (f"band {codes['band']} at {start_hz / 1e6:g} MHz reaches "
+             + (f"{top / 1e6:.1f} MHz at V_hi'" if stepped > start_hz else f"{bottom / 1e6:.1f} MHz at V_lo'")
+             + f" against {ratio * stepped / 1e6:.0f} MHz after the step to {stepped / 1e6:g} MHz")
+    if margin < STEP_MARGIN:
+        problem = f"{reach}, {margin / 1e6:.1f} MHz beyond it, so the step may not unlock the loop"
+        record("reference_step", problem)
+        raise AssertionError(problem)
     await Timer(2, "us")
     seen = {"releases": 0}
     watcher = cocotb.start_soon(count_releases(dut, plant, seen))
@@ -562,9 +632,8 @@ async def reference_step(dut):
     rule = calibration.icp_code(gain)
     recalibrated = seen.get("recalibrated")
     nearest = nearest_band(params, stepped)
-    record("reference_step", f"band {codes['band']} tops out at {top / 1e6:.1f} MHz against {20 * stepped / 1e6:.0f} MHz: "
-           f"lock dropped {dropped} after {dropped_us:.2f} us, STATUS.lol {status['lol']}, ref_lost "
-           f"{status['ref_lost']}, irq {irq}, {seen['releases']} release before calibrating again"
+    record("reference_step", f"{reach}: lock dropped {dropped} after {dropped_us:.2f} us, STATUS.lol {status['lol']}, "
+           f"ref_lost {status['ref_lost']}, irq {irq}, {seen['releases']} release before calibrating again"
            + (f" at {recalibrated - step_us:.2f} us from vctrl {seen['vctrl']:.3f} V" if recalibrated
               else " (never calibrated again)")
            + f", relocked {relocked} at {relock_us:.2f} us with {after} (nearest band {nearest}), gain count {gain}, "

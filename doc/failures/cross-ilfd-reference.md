@@ -1,9 +1,27 @@
-# ILFD: out of reach of the bands where the passives cross the temperature
+# ILFD: out of reach of the bands at the crossing corners
 
-At the crossing corners ff_hot_low (ff, 1.71 V, 125 °C, resistors low) and ss_passive_low (ss, 1.71 V, 125 °C, resistors low) the vco bench stopped at its ILFD calibration, with "no low lock edge on the slow ramp" at code 15 (`make crossings`, vco bench, schematic). The ring free-ran at 757 to 1110 MHz over its codes at ff_hot_low and at 683 to 1002 MHz at ss_passive_low, so five times its slowest code (3783 and 3414 MHz) lies above every band. At tt, ss and ff the same bench maps 516 to 812 MHz.
+At all four crossing corners the vco bench stops at its ILFD calibration on the extracted ILFD (`python3 tools/crossings.py --bench vco`, recorded in the crossing corners document). Fed by hogard_bias, the ring free-runs far from the 640 MHz that the bands need:
 
-The cause is the reference current that hogard_bias gives the ILFD's DAC. Its beta multiplier sets ib_ilfd to 13.4 µA at ss_cold, 31.5 µA at ff_hot_low, 34.6 µA at ss_passive_low and 12.5 µA at ff_passive_high (`make crossings`, bias bench, schematic), where the DAC was planned on 20 µA and gets 19.7 to 21.3 µA at tt, ss and ff. A constant-gm current rises with temperature as the mobility falls, and falls as the square of the resistor. The sign-off corners pair heat with high resistors and cold with low ones, so there the two cancel. Across the crossings the current moves from 0.62 to 1.73 times its design value, while the DAC's 16 codes cover about 1.5 to 1 in frequency. The ILFD bench, which feeds the ring a fixed 20 µA, finds a code near 3.2 GHz at every crossing (codes 4, 12, 7 and 10).
+| Corner | ib_ilfd (uA) | Code 0 (MHz) | Code 7 (MHz) | Code 15 (MHz) | Where the bench stopped |
+|---|---|---|---|---|---|
+| ss_cold | 13.4 | 493.2 | 414.6 | 319.6 | code 0 does not lock up to band 6's 3404.0 MHz (5 f_free 2465.8 MHz) |
+| ff_hot_low | 31.5 | 1093.2 | 941.2 | 749.5 | code 15 does not lock down to band 0's 3037.6 MHz (5 f_free 3747.5 MHz) |
+| ss_passive_low | 34.6 | 979.4 | 846.0 | 675.4 | code 15 does not lock down to band 0's 3055.7 MHz (5 f_free 3377.1 MHz) |
+| ff_passive_high | 12.5 | 541 | 454 | 348 | code 15 too slow to read in the map |
 
-A development deck fed the ring fixed reference currents of 12 to 32 µA at every corner and read codes 0 and 15 (deck sweep of the cross run folder, schematic). At 20 µA the codes span 705 to 857 MHz at code 0 and 498 to 577 MHz at code 15 over the seven corners, so a fixed 20 µA would serve everywhere. For 640 MHz to lie at least 20 MHz inside the span of the codes at every corner, the reference must stay within about 18.5 µA (ss_cold, code 0) and 22 µA (ff_hot_low, code 15). A copy of the pump's servo current, which follows vdd over R2, would give 16.0 µA at ss and 17.2 µA at ss_cold (scaled from ib_cp in the bias bench runs), so it is not a fix on its own either. A 4-bit DAC whose steps stay under 5 % can span at most 2.08 to 1 in frequency, against about 2.5 to 1 that the present reference would need by an estimate from these currents. At ss_cold and ff_passive_high, where the vco bench stopped earlier for another reason, the deck puts code 0 below 583 MHz and near 545 MHz at their reference currents, so the ILFD would not reach 640 MHz there either.
+The ff_passive_high frequencies were read from that run's own map waveforms, since the bench stopped at code 15 with three output edges in its 10 ns window.
 
-This is not mended. A fix needs an ILFD reference that moves far less with temperature and the resistor corner, probably together with a wider, geometric DAC, and then a new run of the vco, model and loop benches at every corner, which did not fit this round. It stays open in signoff/pending as crossing_ilfd_reference.
+The cause is the reference that hogard_bias gives the DAC. Its beta multiplier sets ib_ilfd to 12.5 to 34.6 uA over the crossings (bias bench at the crossings, schematic), against 19.7 to 21.3 uA at tt, ss and ff. A constant-gm current rises with temperature as the mobility falls and falls as the square of the resistor. The sign-off corners pair heat with high resistors and cold with low ones, so there the two cancel, but at the crossings they add. With a fixed 20 uA the drawn ring reaches 3.2 GHz at every crossing (`python3 tools/crossings.py --bench ilfd`, extracted layout):
+
+| Corner | Code 0 (MHz) | Code 8 (MHz) | Code 15 (MHz) | Code nearest 3.2 GHz | Lock range at zero rate |
+|---|---|---|---|---|---|
+| ss_cold | 697.8 | 572.5 | 456.5 | 4 | 11.83 % |
+| ff_hot_low | 853.5 | 711.0 | 578.4 | 12 | 11.02 % |
+| ss_passive_low | 732.3 | 615.5 | 502.4 | 6 | 12.50 % |
+| ff_passive_high | 813.7 | 666.5 | 532.9 | 9 | not read |
+
+The ilfd bench still exits non-zero at three crossings. Code 8 misses the 608 to 672 MHz of ilfd_free_running at ss_cold (572.5 MHz) and ff_hot_low (711.0 MHz), a row that signs off at tt alone. At ff_passive_high the bench stopped at the low lock edge, where the 0.5 MHz/ns chirp slipped at 3032.26 MHz but the 0.125 MHz/ns chirp held lock down to 3029.93 MHz, the end of its ramp in that run. A slower chirp should slip first, so one of the two readings is not a plain slip. Its cause was not traced, since the run limit of this pass was spent. The high edge read 3466.99 MHz at zero rate. The runs at ss_cold, ff_hot_low and ss_passive_low started the slower chirp at the 5 % switch point, and the run at ff_passive_high 25 MHz short of the first reading, as the bench now does (note on the chirped lock edges).
+
+Between each corner's two runs the ring's speed follows the reference as its power 0.86 to 0.90 at the cold crossings and 0.53 to 0.57 at the hot ones. For 640 MHz to lie at least 20 MHz inside the span of the codes at every crossing, the reference must stay between 18.8 uA (ss_cold, where code 0 falls to 660 MHz) and 22.6 uA (ff_hot_low, where code 15 rises to 620 MHz), that is 20.7 uA within 9 %. A wider DAC is no way out. Covering the beta multiplier's spread would take a span of about 2.0 to 1 in frequency (code 0 at 1.22 times its ff_passive_high speed, code 15 at 0.92 times its ss_passive_low speed), against 1.5 to 1 now, while a linear 4-bit DAC whose steps stay under 5 % spans at most about 1.7 to 1.
+
+The fix is an ILFD reference that holds 20.7 uA within 9 % over process, supply, temperature and the resistor corner. A bandgap voltage over a kit resistor would move with the resistor alone by about 11 % each way (R2 of the bias bench runs from 8.49 to 10.63 kOhm over the crossings), so it needs a trim or a resistor of narrower spread. No such reference is designed yet, and the vco, model and loop benches must run again at every corner once it is. The item stays open in signoff/pending as crossing_ilfd_reference.
