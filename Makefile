@@ -8,7 +8,7 @@ CONFIG := signoff/hogard.toml
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit layout pex signoff blocks crossings vco-settling clean
+.PHONY: lock test unit layout pex ctrl-picture signoff blocks crossings vco-settling clean
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up the Python environment in $(VENV)"
@@ -28,6 +28,12 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
 	@mkdir -p build/gds doc/img
 	$(PYTHON_EXE) layout/hogard_ilfd.py build/gds/hogard_ilfd.gds doc/img/ilfd_layout.png
+
+# routed hogard_ctrl picture from the flow bench's last run
+ctrl-picture: $(VENV)/ready
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	@test -f build/flow/results/sky130hd/hogard_ctrl/base/6_final.gds || $(PYTHON) flow/run.py
+	$(PYTHON_EXE) flow/picture.py build/flow/results/sky130hd/hogard_ctrl/base/6_final.gds doc/img/ctrl_layout.png
 
 # Magic's extraction of the drawn ILFD through signoff, its parallel fingers and long resistor chains merged for the benches
 pex: layout
