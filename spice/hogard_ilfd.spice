@@ -18,7 +18,7 @@ Xringp5 ring1 ring5 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=5.22 as=
 Xringn5 ring1 ring5 tail vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
 
 * inject the tank into the tail current
-Xinjector tail gate source vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ low Vt and wide, so it stays saturated with the 0.3 V it gets at ss
+Xinjector tail gate source vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87 $ low Vt, saturated at ss, two fingers so that one drain strip loads tail and shunts less injection
 Xbypass source vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, grounds the injector source at 3.2 GHz
 Xcouple gate inj sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, passes about 0.9 of the tank swing to the gate, bottom plate on the tank
 Xgateres bias gate vss sky130_fd_pr__res_high_po_0p35 l=3 $ about 3.7 kOhm, corner near 80 MHz, gate settles in about 2 ns
@@ -86,10 +86,10 @@ Xswitch3 branch3 on3 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 Xdump3 branch3 ilfd3 vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer the ring to full swing
-Xcouplebuf ring1 bufin sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ about 38 fF, several times the first gate so the edge at buf stays steep
+Xcouplebuf ring1 bufin sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 23 fF, several times the first gate so the edge at buf stays steep
 Xselfbias buf bufin vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 47 kOhm, holds the first inverter at its trip point
-Xbuf1p buf bufin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast edge at buf, no larger because its load on ring1 narrows the lock range
-Xbuf1n buf bufin vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbuf1p buf bufin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast edge at buf, no larger because its load on ring1 narrows the lock range
+Xbuf1n buf bufin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbuf2p ilfd_out buf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the div4 clock inputs, about 15 fF
 Xbuf2n ilfd_out buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
