@@ -213,6 +213,67 @@ Findings of the review of the first loop
        lock plot.
      - ``make lock`` at tt, whose figures the datasheet gives.
 
+Budgets changed after the build
+-------------------------------
+
+The blocks were built to the plan, and a few of the plan's own budgets were then missed by a
+margin that the specification's limits absorb. Each change below moves a budget of the plan
+and no limit of the specification, and changes no block's architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Case
+     - Severity
+     - Change
+     - Covered by
+   * - B1
+     - The routed hogard_ctrl draws an estimated 1.48 mW in lock and 5.38 mW with every
+       clock running, against the plan's 1 mW (flow bench, routed layout with extracted
+       wires, default data activity, note on the logic's power).
+     - minor
+     - The logic's budget becomes 1.5 mW in lock and 5.4 mW during the 45 us of calibration.
+       With the loop's 14.2 mW at tt the synthesizer draws under 16 mW in lock, against the
+       specification's 40 mW.
+     - The flow bench's power_mw and power_lock_mw, and the loop bench's row power.
+   * - B2
+     - The PFD draws 224 uW at tt against the plan's 0.2 mW (schematic, pfd bench), because
+       its output stage drives the pump's larger steering gates (notes on the PFD's output
+       drive and the pump's steering gain).
+     - minor
+     - The PFD's budget becomes 0.25 mW.
+     - The pfd bench's power_uw and the loop bench's row power.
+   * - B3
+     - The tank swings 308 to 351 mV at V_lo in bands 0 to 3 at ss with the coil's Q of 10,
+       against the 0.35 V that the frequency plan sets at ss (schematic, vco bench).
+     - minor
+     - The 0.35 V floor applies to the bands that calibration can choose at the corner. At
+       ss these are bands 4 to 7, which swing 370 to 422 mV, while bands 0 to 3 end below
+       3.12 GHz there. The ILFD margins are read at each band's own weakest swing, and the
+       ILFD's lock range at 0.35 V.
+     - The vco bench's ilfd_margin_low and ilfd_margin_high, and the ilfd bench's row
+       ilfd_lock_range.
+   * - B4
+     - After the vco bench's start-up window, bands 3 and 7 at V_lo fall 1.17 and 1.19 MHz
+       over the next 50 ns at ff, against the 1 MHz to which a tuning point is read. The
+       tail is the varactor gates' own 10 kOhm into some 2 pF (note on the VCO's bias
+       settling).
+     - minor
+     - The vco bench's tuning points at ff may read up to 1.2 MHz high, which the datasheet
+       states. Its rows keep 44 MHz or more of margin at ff. The loop model carries the
+       tail as the varactors' lag, and the model bench reads each tuning level from its own
+       operating point.
+     - ``make vco-settling`` at tt, ss and ff.
+   * - B5
+     - The loop bench, the model bench and the pump bench take more CPU time than the plan's
+       900, 600 and 200 CPU-s at some corners.
+     - minor
+     - The plan's bench budgets give way to the measured figures below, and only the whole
+       of CI is held to 200 CPU-minutes.
+     - The sum of cpu_s and the CPU time of the last CI run, in the README.
+
 Measured CPU time
 -----------------
 

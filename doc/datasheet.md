@@ -135,6 +135,31 @@ The duty self-test turns the monitor on, binary-searches the ladder tap once in 
 reports the mean of the two flip taps in DUTY, and turns the monitor off again. The monitor's error
 against the duty at the pin is given below.
 
+## Logic implementation
+
+hogard_ctrl is synthesised from the same RTL that the logic bench simulates and taken through the
+stock OpenROAD flow on sky130hd by `flow/run.py`, the flow bench. The flow times the block at the
+slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) libraries with a 5 % derate on every cell
+and wire, early and late. The kit has no standard-cell library at 125 °C. The clocks are
+constrained as follows, and the clock domains are asynchronous to each other.
+
+| Clock | Period | Rate | Source |
+|---|---|---|---|
+| clk_half | 12.5 ns | 80 MHz | Reference divided by 2, at most 82 MHz in use |
+| clk_fb | 5.5 ns | 182 MHz | Feedback (VCO/20), up to 179 MHz at the top of band 7 at ff |
+| clk_mon | 8.8 ns | 114 MHz | Monitor (VCO/32), up to 112 MHz |
+| pclk | 20 ns | 50 MHz | Host APB clock. Your pclk must not run faster than 50 MHz |
+
+Every crossing between domains ends on a synchroniser or on a register that a handshake holds
+still, and is bounded by the shorter of the two periods. The counts sampled with fb_state are held
+to 1.2 ns from clk_fb, so that they reach their sampler within one ILFD cycle. The analog controls
+are launched by clk_half and settle within half its period at the block pins. lock and irq are
+bounded to 5 ns and must be synchronised by your host logic.
+
+FLOW_TABLE
+
+![Routed hogard_ctrl, written by flow/picture.py](img/ctrl_layout.png)
+
 ## Electrical characteristics
 
 All figures in this table come from the CI run of commit 7b278bc on this machine, in which every
@@ -287,5 +312,14 @@ run. The loop's bandwidth, phase margin and lock time come from the loop model, 
 measured on the schematic at the same corner. Wire loads are estimated for every block but the ILFD,
 whose extraction gives its own. That extraction is of capacitance only, so the resistance of the li
 that carries the far half of each ring strip (about 31 Ohm a ring pMOS and 68 Ohm a ring nMOS,
-estimated by hand) is not simulated, and Magic counts 22 fF between gate and inj from the met4 over
-the coupling capacitor's bottom plate, which the top plate screens. The logic's power is estimated from its switching activity until it is synthesized.
+estimated from the strips' sheet resistance) is not simulated, and Magic counts 22 fF between gate and inj from the met4 over
+the coupling capacitor's bottom plate, which the top plate screens.
+
+The idle pump's output admittance enters the model as one conductance and one capacitance, which
+fit its measured admittance within 21 % at tt and 60 % at ff (model bench, development run
+mod_ff), and that capacitance is part of the model's C1. The model's agreement with the settling
+run on transistors bounds what this costs. The vco bench's tuning points at ff may read up to
+1.2 MHz high, because the varactor gates' own tail is still settling after its start-up window
+(`make vco-settling`). The logic's power comes from OpenROAD's report_power on the routed layout
+with the default data activity of 0.1 a clock period, not from a simulation of the gates, and its
+figure in lock takes the registers and clock buffers behind the stopped clocks off the total.

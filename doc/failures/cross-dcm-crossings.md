@@ -11,4 +11,4 @@ Both tables are now keyed by the corner's name, with an entry for each of the se
 | ss_passive_low | 2 | 3195.3 | 44.93, 50.00, 55.05 |
 | ff_passive_high | 6 | 3204.9 | 45.05, 49.96, 54.91 |
 
-The pin's duty moves 3.7 % per µA of offset at ss_cold against 0.73 to 1.05 % at the other crossings, so there mismatch moves the pins by about a percent (46.2, 48.4 and 53.8 % in sample 1). One mismatch sample at each crossing corner, run by hand through the bench with the monitor mended as described in the note on the preamplifier's well, ran the tank at 3192.3 to 3210.2 MHz and read a worst error of +0.46 % at ss_cold, +0.32 % at ff_hot_low, +0.32 % at ss_passive_low and +0.23 % at ff_passive_high (development runs bench/ss_cold_s1, bench/ff_hot_low_s1, bench/ss_passive_low_s1 and bench/ff_passive_high_s1, schematic). At ss_cold the pin's mean less its duty is +0.04 to +0.10 %, where the ladder is shifted for about -0.3 %, so the readings there sit about 0.3 % high. Six more samples at ss_cold show that fixed offsets cannot hold the pins there under mismatch (development runs bench/ss_cold_s2 to s7, schematic). Sample 2 put its pins at 39.6, 51.6 and 59.0 %, so the 45 % search clipped at tap 0, and sample 4 stopped because its 45 % pin did not toggle at a tank swing of 230 mV. The six samples that ran read a worst error of +0.23 to +0.63 %, the largest where the pin lay below the ladder. A bench that trims each sample's offsets from a first pin run, by the slope it measures, would hold the pins, at the cost of a second pin run. It has not been built. The full eight samples at each crossing corner have not been run through `make crossings` with these changes, so doc/crossings.md still shows the runs made before them.
+The pin's duty moves 3.7 % per µA of offset at ss_cold against 0.73 to 1.05 % at the other crossings, so there mismatch moves the pins by about a percent (46.2, 48.4 and 53.8 % in sample 1). One mismatch sample at each crossing corner, run through the bench outside `make crossings` with the monitor mended as described in the note on the preamplifier's well, ran the tank at 3192.3 to 3210.2 MHz and read a worst error of +0.46 % at ss_cold, +0.32 % at ff_hot_low, +0.32 % at ss_passive_low and +0.23 % at ff_passive_high (development runs bench/ss_cold_s1, bench/ff_hot_low_s1, bench/ss_passive_low_s1 and bench/ff_passive_high_s1, schematic). At ss_cold the pin's mean less its duty is +0.04 to +0.10 %, where the ladder is shifted for about -0.3 %, so the readings there sit about 0.3 % high. Six more samples at ss_cold show that fixed offsets cannot hold the pins there under mismatch (development runs bench/ss_cold_s2 to s7, schematic). Sample 2 put its pins at 39.6, 51.6 and 59.0 %, so the 45 % search clipped at tap 0, and sample 4 stopped because its 45 % pin did not toggle at a tank swing of 230 mV. The six samples that ran read a worst error of +0.23 to +0.63 %, the largest where the pin lay below the ladder. A bench that trims each sample's offsets from a first pin run, by the slope it measures, would hold the pins, at the cost of a second pin run. It has not been built. The full eight samples at each crossing corner have not been run through `make crossings` with these changes, so doc/crossings.md still shows the runs made before them.

@@ -16,4 +16,4 @@ The second drawing straps each ring strip in met1 only on the half towards its e
 | inj | 28.48 | 28.48 |
 | ilfd_out | 7.52 | 6.65 |
 
-The shared sources also cut tail's junction area from 20.9 to 14.6 um2 in the extracted devices, while every ring node keeps 8.35 um2. Tail stays above the 8 fF aimed for, because 4.9 fF of it is the li of the nMOS sources beside their drains and 3.5 fF the injector's strips, which no routing removes with these devices. With the injector later drawn in two fingers, which leaves one drain strip on tail, Magic puts 9.54 fF of wiring on tail and 2.61 um2 of the injector's junction in place of 5.22 um2 (extracted layout, run inj18buf of the ilfd4 run folder). Couplings between neighbouring ring nodes now range from 0.8 to 1.7 fF, where they were all near 1.4 fF. The li that carries the far half of each strip adds about 31 Ohm to each ring pMOS, 68 Ohm to each ring nMOS and 16 Ohm to the injector's drain (estimated by hand at 12.8 Ohm per square), which the capacitance-only extraction does not show. A stage that switches in 156 ps at 640 MHz drives its node through about 2.7 kOhm, so this costs 1 to 3 % of speed on each edge, against the 4 % of node capacitance that the half straps save (3.7 fF of some 85 fF, run 2, the 85 fF estimated by hand). On the second drawing, with the DAC re-centred, the ring keeps 0.85 of its schematic's speed at code 8 and tt, and the lock range at ss is 11.57 % (the note on the extracted ILFD's free-running frequency and lock range).
+The shared sources also cut tail's junction area from 20.9 to 14.6 um2 in the extracted devices, while every ring node keeps 8.35 um2. Tail stays above the 8 fF aimed for, because 4.9 fF of it is the li of the nMOS sources beside their drains and 3.5 fF the injector's strips, which no routing removes with these devices. With the injector later drawn in two fingers, which leaves one drain strip on tail, Magic puts 9.54 fF of wiring on tail and 2.61 um2 of the injector's junction in place of 5.22 um2 (extracted layout, run inj18buf of the ilfd4 run folder). Couplings between neighbouring ring nodes now range from 0.8 to 1.7 fF, where they were all near 1.4 fF. The li that carries the far half of each strip adds about 31 Ohm to each ring pMOS, 68 Ohm to each ring nMOS and 16 Ohm to the injector's drain (estimated at 12.8 Ohm per square), which the capacitance-only extraction does not show. A stage that switches in 156 ps at 640 MHz drives its node through about 2.7 kOhm, so this costs 1 to 3 % of speed on each edge, against the 4 % of node capacitance that the half straps save (3.7 fF of some 85 fF, run 2, the 85 fF estimated from the devices and wires). On the second drawing, with the DAC re-centred, the ring keeps 0.85 of its schematic's speed at code 8 and tt, and the lock range at ss is 11.57 % (the note on the extracted ILFD's free-running frequency and lock range).
