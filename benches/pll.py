@@ -27,7 +27,22 @@ RATIO = 20
 TAPS = blocks.TAP_FRACTIONS
 V_LO2, V_LO, V_MID, V_HI, V_HI2 = range(5)
 
-# tuning runs, whose first level also holds for the tank's start, each level read in two windows at its end
+# The tuning law runs through the taps and a point inside each of the two wide gaps between them,
+# where the lock points lie. A cubic fitted to the taps alone missed the curve there by up to
+# 3.2 MHz at ff.
+POINTS = (0.13, 0.25, 0.36, 0.47, 0.58, 0.69, 0.81)
+AT_TAP = [POINTS.index(fraction) for fraction in TAPS]
+
+# Tuning laws: each level runs from its own operating point and is read in two adjacent windows at
+# its end, which must agree within 0.3 MHz. A level that has not settled runs again for longer. A
+# stepped run holds each level 14 ns behind the filter and reads it 1.0 to 3.3 MHz low, because the
+# varactor gates still carry part of the step, so only the loop bench's lag fit uses one.
+LEVEL_RUNS = (8e-9, 16e-9, 32e-9)
+LEVEL_WINDOW = 1e-9
+LEVEL_GAP = 0.0
+DIVIDER_START = 2e-9
+
+# the stepped run of the lag fit, whose first level also holds for the tank's start
 TUNING_HOLD = 14e-9
 TUNING_START = 2e-9
 TUNING_WINDOW = 2e-9
@@ -39,8 +54,8 @@ BAND_STEP_GUESS = 58e6
 SKIP_MARGIN_HZ = 20e6
 
 # Above the start band, a band that its neighbours put within OPENING_MARGIN_HZ of the top of the
-# output range runs its first two levels alone, which are the opening of its tuning run, and is tuned
-# in full only where its V_lo lies below the top. The neighbours' step has missed by up to 14 MHz.
+# output range runs V_lo alone first, and is tuned in full only where V_lo lies below the top. The
+# neighbours' step has missed by up to 14 MHz.
 OPENING_MARGIN_HZ = 20e6
 
 # the jitter estimate runs at the corner the specification states it at
@@ -71,6 +86,10 @@ SETTLE_PROBE_LEAD = 100e-12
 SETTLE_STEP_TIME = 20e-9
 SETTLE_STOP = 2e-6
 SETTLE_MAX_STEP = 300e-12
+
+# The settling run's deck takes the tuning law as one polynomial, fitted over the span of vctrl that
+# the run covers, which rose up to 0.51 V above the preset after the phase step.
+SETTLE_SPAN = (0.1, 0.55)
 LOCK_CYCLES = 32
 SETTLE_VECTORS = ("v(xpll.ref)", "v(clk_fb)", "v(xpll.vctrl)", "i(vsupply)")
 
@@ -100,9 +119,14 @@ def spent(text):
 
 # block measurements
 
+def tap(hertz, index):
+    """A band's frequency at a tap, from its tuning points."""
+    return hertz[AT_TAP[index]]
+
+
 def band_range(hertz):
     """Frequencies at V_lo and V_hi, the band's span in the frequency plan."""
-    return hertz[V_LO], hertz[V_HI]
+    return tap(hertz, V_LO), tap(hertz, V_HI)
 
 
 def holds_output(hertz):
@@ -120,11 +144,14 @@ def predicted(tuning, band):
     return np.asarray(tuning[nearest]) + (band - nearest) * step
 
 
-def band_centre(folder, includes, vdd, corner, band):
+def level_runs(folder, includes, vdd, corner, band, ilfd_code, fractions=POINTS):
+    return blocks.level_law(folder, includes, vdd, corner, band, LEVEL_RUNS, LEVEL_WINDOW, LEVEL_GAP,
+                            ilfd_code=ilfd_code, options=blocks.FAST, fractions=fractions)
+
+
+def band_centre(folder, includes, vdd, corner, band, ilfd_code=blocks.TUNING_CODE):
     """A band's settled frequency at V_mid alone."""
-    found = blocks.tuning_law(folder, includes, vdd, corner, band, TUNING_HOLD, TUNING_START, TUNING_WINDOW,
-                              TUNING_GAP, options=blocks.FAST, fractions=(TAPS[V_MID],))
-    return found["hertz"][0]
+    return level_runs(folder, includes, vdd, corner, band, ilfd_code, (TAPS[V_MID],))["hertz"][0]
 
 
 def first_band(folder, includes, vdd, corner):
@@ -135,31 +162,43 @@ def first_band(folder, includes, vdd, corner):
     return band, hertz
 
 
-def tune(folder, includes, vdd, corner, band, tuning, swings, waves):
-    """Run one band's tuning law and keep its frequencies, weakest swing and waveform."""
-    found = blocks.tuning_law(folder, includes, vdd, corner, band, TUNING_HOLD, TUNING_START, TUNING_WINDOW,
-                              TUNING_GAP, options=blocks.FAST)
+def tune(folder, includes, vdd, corner, band, middle, tuning, swings, waves, codes, free):
+    """Run one band's tuning law with the ILFD code that its V_mid keeps, guessed from middle (Hz)
+    and run again once if the law's own V_mid keeps another. Keeps its frequencies, weakest swing,
+    waveforms and ILFD code."""
+    code = nearest_code(free, middle)
+    found = level_runs(folder, includes, vdd, corner, band, code)
+    kept = nearest_code(free, tap(found["hertz"], V_MID))
+    if kept != code:
+        log(f"band {band}: runs at {tap(found['hertz'], V_MID) / 1e6:.1f} MHz at V_mid, where the ILFD keeps code "
+            f"{kept}, not {code}, so it is tuned again")
+        code = kept
+        found = level_runs(folder, includes, vdd, corner, band, code)
     tuning[band] = list(found["hertz"])
     swings[band] = min(found["swing"])
     waves[band] = found["wave"]
+    codes[band] = code
     low, high = band_range(found["hertz"])
-    log(f"band {band}: {found['hertz'][V_LO2] / 1e6:.1f} to {found['hertz'][V_HI2] / 1e6:.1f} MHz from V_lo' to "
-        f"V_hi', {low / 1e6:.1f} to {high / 1e6:.1f} MHz over the window, swing {swings[band] * 1e3:.0f} mV, "
-        f"largest late-window drift {max(abs(d) for d in found['drift']) / 1e6:.2f} MHz")
+    longer = [f"{POINTS[index] * vdd:.3f} V for {run * 1e9:.0f} ns" for index, run in enumerate(found["run"])
+              if run > LEVEL_RUNS[0]]
+    log(f"band {band}, ILFD code {code}: {tap(found['hertz'], V_LO2) / 1e6:.1f} to "
+        f"{tap(found['hertz'], V_HI2) / 1e6:.1f} MHz from V_lo' to V_hi', {low / 1e6:.1f} to {high / 1e6:.1f} MHz over "
+        f"the window, swing {swings[band] * 1e3:.0f} mV, largest late-window drift "
+        f"{max(abs(d) for d in found['drift']) / 1e6:.2f} MHz" + (f", run again at {', '.join(longer)}" if longer else ""))
 
 
-def opening(folder, includes, vdd, corner, band):
-    """A band's settled frequency at V_lo from the first two levels of its tuning run."""
-    found = blocks.tuning_law(folder, includes, vdd, corner, band, TUNING_HOLD, TUNING_START, TUNING_WINDOW,
-                              TUNING_GAP, options=blocks.FAST, fractions=TAPS[:V_LO + 1])
-    return found["hertz"][V_LO]
+def opening(folder, includes, vdd, corner, band, ilfd_code):
+    """A band's settled frequency at V_lo alone."""
+    return level_runs(folder, includes, vdd, corner, band, ilfd_code, (TAPS[V_LO],))["hertz"][0]
 
 
-def measure_tuning(folder, includes, vdd, corner):
-    """Tuning laws of every band that holds part of the output range, outward from a first band."""
-    tuning, swings, waves = {}, {}, {}
-    start, _ = first_band(folder, includes, vdd, corner)
-    tune(folder, includes, vdd, corner, start, tuning, swings, waves)
+def measure_tuning(folder, includes, vdd, corner, free):
+    """Tuning laws of every band that holds part of the output range, outward from a first band, with
+    the ILFD code that each band keeps on the free-running map free."""
+    tuning, swings, waves, codes = {}, {}, {}, {}
+    start, probed = first_band(folder, includes, vdd, corner)
+    middle = probed + (start - FIRST_GUESS) * BAND_STEP_GUESS
+    tune(folder, includes, vdd, corner, start, middle, tuning, swings, waves, codes, free)
     for direction in (1, -1):
         band = start + direction
         while 0 <= band <= 7:
@@ -169,67 +208,80 @@ def measure_tuning(folder, includes, vdd, corner):
                 break
 
             # check V_lo alone near the top of the range
+            middle = probed if band == FIRST_GUESS else tap(predicted(tuning, band), V_MID)
             if direction > 0 and low > OUTPUT_HZ[1] - OPENING_MARGIN_HZ:
-                hertz = opening(folder, includes, vdd, corner, band)
+                hertz = opening(folder, includes, vdd, corner, band, nearest_code(free, middle))
                 if hertz >= OUTPUT_HZ[1]:
                     log(f"band {band}: not tuned, it runs at {hertz / 1e6:.1f} MHz at V_lo")
                     break
                 log(f"band {band}: runs at {hertz / 1e6:.1f} MHz at V_lo, so it is tuned")
-            tune(folder, includes, vdd, corner, band, tuning, swings, waves)
+            tune(folder, includes, vdd, corner, band, middle, tuning, swings, waves, codes, free)
             if not holds_output(tuning[band]):
-                beyond = tuning[band][V_LO] >= OUTPUT_HZ[1] if direction > 0 else tuning[band][V_HI] <= OUTPUT_HZ[0]
-                if beyond:
+                low, high = band_range(tuning[band])
+                if (low >= OUTPUT_HZ[1]) if direction > 0 else (high <= OUTPUT_HZ[0]):
                     break
             band += direction
     in_range = sorted(band for band in tuning if holds_output(tuning[band]))
     if not in_range:
         raise ngspice.SimulationError("no band holds part of 3120 to 3280 MHz")
-    return tuning, swings, waves, in_range
+    return tuning, swings, waves, codes, in_range
 
 
-def divider_delays(wave, vdd, start):
-    """ILFD output edge to the clk_fb rise and to the later of the two fb_state changes."""
-    time = wave["time"]
-    keep = time >= start
-    ilfd = measure.crossings(time[keep], wave["v(ilfd_out)"][keep], vdd / 2, "rise")
-    fb = measure.crossings(time[keep], wave["v(clk_fb)"][keep], vdd / 2, "rise")
-    if ilfd.size < 8 or fb.size < 2:
-        raise ngspice.SimulationError("too few ILFD or clk_fb edges for the divider delay")
-    period = np.median(np.diff(ilfd))
+def divider_delays(waves, vdd, start):
+    """ILFD output edge to the clk_fb rise and to the later of the two fb_state changes, over every
+    run in waves from start on."""
+    clock, states = [], [[], []]
+    for wave in waves:
+        time = wave["time"]
+        keep = time >= start
+        ilfd = measure.crossings(time[keep], wave["v(ilfd_out)"][keep], vdd / 2, "rise")
+        fb = measure.crossings(time[keep], wave["v(clk_fb)"][keep], vdd / 2, "rise")
+        if ilfd.size < 2:
+            raise ngspice.SimulationError("too few ILFD edges for the divider delay")
+        period = np.median(np.diff(ilfd))
 
-    def after(edges):
-        before = ilfd[np.searchsorted(ilfd, edges) - 1]
-        delays = edges - before
-        return delays[(delays > 0) & (delays < period)]
+        def after(edges):
+            before = ilfd[np.searchsorted(ilfd, edges) - 1]
+            delays = edges - before
+            return delays[(delays > 0) & (delays < period)]
 
-    clock = after(fb[fb > ilfd[0]])
-    states = []
-    for name in ("v(fb_state0)", "v(fb_state1)"):
-        signal = wave[name][keep]
-        changes = np.sort(np.concatenate([measure.crossings(time[keep], signal, vdd / 2, edge)
-                                          for edge in ("rise", "fall")]))
-        states.append(after(changes[changes > ilfd[0]]))
-    if clock.size == 0 or any(state.size == 0 for state in states):
-        raise ngspice.SimulationError("a divider output does not follow the ILFD within one of its periods")
+        clock.append(after(fb[fb > ilfd[0]]))
+        for state, name in zip(states, ("v(fb_state0)", "v(fb_state1)")):
+            signal = wave[name][keep]
+            changes = np.sort(np.concatenate([measure.crossings(time[keep], signal, vdd / 2, edge)
+                                              for edge in ("rise", "fall")]))
+            state.append(after(changes[changes > ilfd[0]]))
+    clock = np.concatenate(clock) if clock else np.array([])
+    states = [np.concatenate(state) if state else np.array([]) for state in states]
+    if clock.size < 2 or any(state.size == 0 for state in states):
+        raise ngspice.SimulationError("too few clk_fb or fb_state edges follow the ILFD within one of its periods")
     return float(np.mean(clock)), float(max(np.mean(state) for state in states))
 
 
+def free_running(folder, includes, vdd):
+    """The ILFD's free-running map, which the tuning runs need for the code each band keeps."""
+    free, runs = blocks.ilfd_map(folder, includes, vdd)
+    log("ILFD free-running: " + ", ".join(f"code {code} {hertz / 1e6:.1f} MHz" for code, hertz in runs.items()))
+    return free
+
+
 def measure_blocks(folder, includes, vdd, corner):
-    measured = {"corner": corner, "vdd": vdd}
-    tuning, swings, waves, in_range = measure_tuning(folder, includes, vdd, corner)
-    measured.update(tuning=tuning, swings=swings, in_range=in_range)
+    measured = {"corner": corner, "vdd": vdd, "ilfd_free": free_running(folder, includes, vdd)}
+    tuning, swings, waves, codes, in_range = measure_tuning(folder, includes, vdd, corner, measured["ilfd_free"])
+    measured.update(tuning=tuning, swings=swings, in_range=in_range, ilfd_code={band: codes[band] for band in in_range})
     log(f"bands that hold part of 3120 to 3280 MHz: {', '.join(str(band) for band in in_range)}")
     return measure_around(folder, includes, vdd, corner, measured, waves, TAPS)
 
 
 def measure_around(folder, includes, vdd, corner, measured, waves, control_fractions):
-    """Everything the model needs besides the tuning laws, for the bands in measured["in_range"],
-    with the control node read at control_fractions of vdd, which hold the taps."""
+    """Everything the model needs besides the tuning laws, the ILFD's free-running map and the codes
+    kept, for the bands in measured["in_range"], with the control node read at control_fractions of
+    vdd, which hold the taps."""
     tuning, swings, in_range = measured["tuning"], measured["swings"], measured["in_range"]
+    free, kept = measured["ilfd_free"], measured["ilfd_code"]
 
-    # divider delays from a tuning run once the tank has started
-    measured["divider_delay"], measured["state_delay"] = divider_delays(waves[in_range[0]], vdd,
-                                                                        TUNING_START + TUNING_HOLD / 2)
+    # divider delays from a band's tuning runs once the tank has started
+    measured["divider_delay"], measured["state_delay"] = divider_delays(waves[in_range[0]], vdd, DIVIDER_START)
     log(f"ILFD output to clk_fb {measured['divider_delay'] * 1e12:.0f} ps, to fb_state "
         f"{measured['state_delay'] * 1e12:.0f} ps")
 
@@ -268,22 +320,17 @@ def measure_around(folder, includes, vdd, corner, measured, waves, control_fract
         log(f"pump code {code} at {level:.3f} V: charge gain {value * 1e6:.1f} uA "
             f"({value / pump['icp'][code]:.3f} of its DC current), delay {delay * 1e12:.0f} ps")
 
-    # ILFD: free-running map, then the tracking pole over the bands that each kept code serves
-    free, runs = blocks.ilfd_map(folder, includes, vdd)
-    measured["ilfd_free"] = free
-    log("ILFD free-running: " + ", ".join(f"code {code} {hertz / 1e6:.1f} MHz" for code, hertz in runs.items()))
-    kept = {band: nearest_code(free, tuning[band][V_MID]) for band in in_range}
-    measured["ilfd_code"] = kept
+    # ILFD: the tracking pole over the bands that each kept code serves
     tracking = {}
     for code in sorted(set(kept.values())):
         bands = [band for band in in_range if kept[band] == code]
-        low = min(tuning[band][V_LO] for band in bands) - TRACK_MARGIN_HZ
-        high = max(tuning[band][V_HI] for band in bands) + TRACK_MARGIN_HZ
+        low = min(tap(tuning[band], V_LO) for band in bands) - TRACK_MARGIN_HZ
+        high = max(tap(tuning[band], V_HI) for band in bands) + TRACK_MARGIN_HZ
         amplitude = min(swings[band] for band in bands)
         track = blocks.ilfd_tracking(folder, includes, vdd, code, low, high, amplitude)
         for band in bands:
-            tracking[band] = blocks.band_pole(track, tuning[band][V_LO] - TRACK_MARGIN_HZ,
-                                              tuning[band][V_HI] + TRACK_MARGIN_HZ)
+            tracking[band] = blocks.band_pole(track, tap(tuning[band], V_LO) - TRACK_MARGIN_HZ,
+                                              tap(tuning[band], V_HI) + TRACK_MARGIN_HZ)
             log(f"ILFD code {code} at {amplitude * 1e3:.0f} mV: tracking pole {tracking[band] / 1e6:.0f} MHz "
                 f"over band {band}")
     measured["tracking"] = tracking
@@ -295,8 +342,8 @@ def measure_around(folder, includes, vdd, corner, measured, waves, control_fract
     amplitude = min(swings[band] for band in bands)
     centre = 5 * free[code]
     edges, held = [], []
-    for start, reach in ((min(tuning[band][V_LO2] for band in bands), -EDGE_REACH * centre),
-                         (max(tuning[band][V_HI2] for band in bands), EDGE_REACH * centre)):
+    for start, reach in ((min(tap(tuning[band], V_LO2) for band in bands), -EDGE_REACH * centre),
+                         (max(tap(tuning[band], V_HI2) for band in bands), EDGE_REACH * centre)):
         edge = blocks.ilfd_edge(folder, includes, vdd, code, start, reach, amplitude)
         edges.append(edge if edge is not None else start + reach)
         held.append(edge is None)
@@ -312,7 +359,7 @@ def nearest_code(free, hertz):
 
 def chosen_codes(hertz, f_ref):
     """Pump codes that the rule gives on a band's settled tuning law, its count rounded both ways."""
-    difference = calibration.count_difference(hertz[V_HI2], hertz[V_LO2], f_ref)
+    difference = calibration.count_difference(tap(hertz, V_HI2), tap(hertz, V_LO2), f_ref)
     return sorted({calibration.icp_code(math.floor(difference)), calibration.icp_code(math.ceil(difference))})
 
 
@@ -341,7 +388,7 @@ def counted_codes(params, band, ilfd_code, f_ref):
 def make_params(measured, run):
     corner, vdd = measured["corner"], measured["vdd"]
     tuning, in_range = measured["tuning"], measured["in_range"]
-    levels = [round(fraction * vdd, 6) for fraction in TAPS]
+    levels = [round(fraction * vdd, 6) for fraction in POINTS]
     laws, capacitance = [], []
     for band in range(8):
         laws.append([float(f) for f in (tuning[band] if band in tuning else predicted(tuning, band))])
@@ -356,7 +403,9 @@ def make_params(measured, run):
     held = [side for side, flag in zip(("low", "high"), edges["held_to_end"]) if flag]
     notes = (f"Measured at {corner} on the ILFD's {ilfd_netlist()} and the other blocks' schematics. "
              f"Bands {run_bands} were run, and the others ({shifted}) "
-             "are shifted from their measured neighbours by the mean band step. C1 holds the filter's C1, its "
+             "are shifted from their measured neighbours by the mean band step. Each tuning point is read "
+             f"{LEVEL_RUNS[0] * 1e9:.0f} ns after a kick of the tank from its own operating point, with the ILFD "
+             "code that the band keeps. C1 holds the filter's C1, its "
              "wire and the pump's output capacitance. The control node of each band is the small-signal value "
              f"at V_mid of the nearest band run. The pump's charge ratio is that of code {charge['code']}. The "
              f"ILFD's lock edges are those of code {edges['code']} as fractions of its free-running frequency, "
@@ -399,10 +448,10 @@ def operating_points(measured, params):
             if not low <= target <= high:
                 continue
             vctrl = law.vctrl_at(target)
-            c3 = float(np.interp(vctrl, params.tuning_vctrl, measured["control"][band]))
+            c3 = float(np.interp(vctrl, [params.tap(index) for index in range(len(TAPS))], measured["control"][band]))
             pole = measured["tracking"][band]
             codes, difference = counted_codes(params, band, code, f_ref)
-            ideal = calibration.count_difference(hertz[V_HI2], hertz[V_LO2], f_ref)
+            ideal = calibration.count_difference(tap(hertz, V_HI2), tap(hertz, V_LO2), f_ref)
             log(f"band {band} at {f_ref / 1e6:.0f} MHz: gain count {difference} on the model's calibration steps, "
                 f"{ideal:.1f} on the settled tuning law, pump codes {', '.join(map(str, codes))}")
             for icp_code in codes:
@@ -462,8 +511,8 @@ def calibrated(measured, params, f_ref):
     lies nearest 20 f_ref, the ILFD code nearest it, and the pump code of the model's count."""
     target = RATIO * f_ref
     tuning = measured["tuning"]
-    band = min(tuning, key=lambda b: abs(tuning[b][V_MID] - target))
-    code = nearest_code(measured["ilfd_free"], tuning[band][V_MID])
+    band = min(tuning, key=lambda b: abs(tap(tuning[b], V_MID) - target))
+    code = nearest_code(measured["ilfd_free"], tap(tuning[band], V_MID))
     low, high = gain_counts(params, band, code, f_ref)
     return band, code, calibration.icp_code(high - low)
 
@@ -535,19 +584,21 @@ def jitter(folder, includes, vdd, corner, measured, params, points):
 
 # loop bench: lock points at the references, the phase model's fit and its presets
 
-def calibrated_tuning(folder, includes, vdd, corner):
+def calibrated_tuning(folder, includes, vdd, corner, free):
     """Tuning laws of the band that calibration chooses at each reference (V_mid nearest 20 times
-    it). A neighbour whose V_mid may lie nearer, within CLOSE_HZ, is read at V_mid alone, and that
-    reading stands for it in the choice, as the first band's does."""
-    tuning, swings, waves, chosen = {}, {}, {}, {}
+    it), with the ILFD code that each keeps on the free-running map free. A neighbour whose V_mid
+    may lie nearer, within CLOSE_HZ, is read at V_mid alone, and that reading stands for it in the
+    choice, as the first band's does."""
+    tuning, swings, waves, codes, chosen = {}, {}, {}, {}, {}
     start, probed = first_band(folder, includes, vdd, corner)
     centres = {FIRST_GUESS: probed}
-    tune(folder, includes, vdd, corner, start, tuning, swings, waves)
+    middle = probed + (start - FIRST_GUESS) * BAND_STEP_GUESS
+    tune(folder, includes, vdd, corner, start, middle, tuning, swings, waves, codes, free)
     while True:
         wanted = probe = None
         for f_ref in REFERENCES:
             target = RATIO * f_ref
-            mids = {band: (tuning[band] if band in tuning else predicted(tuning, band))[V_MID] for band in range(8)}
+            mids = {band: tap(tuning[band] if band in tuning else predicted(tuning, band), V_MID) for band in range(8)}
             mids.update({band: hertz for band, hertz in centres.items() if band not in tuning})
             band = min(mids, key=lambda b: abs(mids[b] - target))
             near = [other for other in (band - 1, band + 1) if 0 <= other <= 7 and other not in tuning
@@ -560,22 +611,22 @@ def calibrated_tuning(folder, includes, vdd, corner):
                 break
             chosen[f_ref] = band
         if wanted is not None:
-            tune(folder, includes, vdd, corner, wanted, tuning, swings, waves)
+            tune(folder, includes, vdd, corner, wanted, mids[wanted], tuning, swings, waves, codes, free)
         elif probe is not None:
-            centres[probe] = band_centre(folder, includes, vdd, corner, probe)
+            centres[probe] = band_centre(folder, includes, vdd, corner, probe, nearest_code(free, mids[probe]))
             log(f"band {probe} runs at {centres[probe] / 1e6:.1f} MHz at V_mid")
         else:
-            return tuning, swings, waves, chosen
+            return tuning, swings, waves, codes, chosen
 
 
 def measure_lock_points(folder, includes, vdd, corner):
-    measured = {"corner": corner, "vdd": vdd}
-    tuning, swings, waves, chosen = calibrated_tuning(folder, includes, vdd, corner)
+    measured = {"corner": corner, "vdd": vdd, "ilfd_free": free_running(folder, includes, vdd)}
+    tuning, swings, waves, codes, chosen = calibrated_tuning(folder, includes, vdd, corner, measured["ilfd_free"])
     in_range = sorted(set(chosen.values()))
-    measured.update(tuning=tuning, swings=swings, in_range=in_range)
+    measured.update(tuning=tuning, swings=swings, in_range=in_range, ilfd_code={band: codes[band] for band in in_range})
     log("calibration chooses " + ", ".join(f"band {band} at {f_ref / 1e6:.0f} MHz" for f_ref, band in chosen.items()))
     measure_around(folder, includes, vdd, corner, measured, waves, CONTROL_FRACTIONS)
-    delays = {band: divider_delays(waves[band], vdd, TUNING_START + TUNING_HOLD / 2) for band in in_range}
+    delays = {band: divider_delays(waves[band], vdd, DIVIDER_START) for band in in_range}
     return measured, waves, chosen, delays
 
 
@@ -607,23 +658,28 @@ def weakest_point(measured, params, chosen, delays):
     return worst
 
 
-def phase_fit(measured, params, point, waves, delays, vdd):
+def phase_fit(folder, includes, corner, measured, params, point, delays, vdd):
     """The settling run's phase model at a lock point: the band's settled tuning law, the control
     node against vctrl, the ILFD's tracking pole, the divider delay, and the tuning's lag behind
-    vctrl as the band's own tuning run shows it."""
+    vctrl.
+
+    Only a run that steps vcp through the taps behind the filter shows the lag, the varactor gates'
+    slow tail after each step, so the band runs one, and the fit reads each level against its own
+    end so that the law's value does not enter."""
     band = point.band
     law = TuningLaw(params.tuning_vctrl, measured["tuning"][band])
-    levels = [fraction * vdd for fraction in TAPS]
-    ends, _ = blocks.tuning_schedule(levels, TUNING_HOLD, TUNING_START)
-    wave = waves[band]
+    stepped = blocks.tuning_law(folder, includes, vdd, corner, band, TUNING_HOLD, TUNING_START, TUNING_WINDOW,
+                                TUNING_GAP, ilfd_code=measured["ilfd_code"][band], options=blocks.FAST)
+    ends, _ = blocks.tuning_schedule(stepped["vctrl"], TUNING_HOLD, TUNING_START)
+    wave = stepped["wave"]
     edges = measure.crossings(wave["time"], wave["v(coil_p)"] - wave["v(coil_n)"], 0.0)
     segments = [(ends[index - 1], ends[index]) for index in range(1, len(ends))]
     share, lag, misfit = phase.fit_control_lag(wave["time"], wave["v(vctrl)"], edges, segments,
                                                np.vectorize(law.frequency))
     log(f"band {band}: {100 * share:.1f} % of the tuning follows vctrl through a {lag * 1e9:.1f} ns lag, "
-        f"fitted to its tuning run within {misfit / 1e6:.2f} MHz rms")
+        f"fitted to its stepped run within {misfit / 1e6:.2f} MHz rms")
     curve = measured["control_curve"][band]
-    return {"law": law, "target": RATIO * point.f_ref, "control": list(zip(*curve)), "pole": point.ilfd_pole,
+    return {"law": law.local(point.vctrl, *SETTLE_SPAN), "target": RATIO * point.f_ref, "control": list(zip(*curve)), "pole": point.ilfd_pole,
             "delay": delays[band][0], "share": share, "lag": lag, "first_edge": SETTLE_FIRST_EDGE, "vdd": vdd}
 
 
@@ -730,6 +786,14 @@ def transistor_runs(folder, includes, vdd, corner, preset, vctrl, f_ref, whole=F
     period = 1 / f_ref
     top = synthesizer.transistor_top(blocks.coil(corner))
     held = synthesizer.netlist(includes, vdd, preset, top, period, hold=vctrl)
+
+    # Seed the oscillator's nodes from its own operating point, and give every node 1 TOhm to
+    # ground for the operating point alone. Without the shunt, the whole synthesizer's operating
+    # point at two presets fell back on ngspice's transient operating point and had not finished
+    # after 900 s, where with it every deck tried converged within 20 CPU-s.
+    seeds = blocks.vco_nodes(folder, includes, vdd, corner, preset["band"], vctrl, preset["ilfd_code"])
+    held += "".join(f".nodeset v(xpll.xvco.{node})={volts:.6g}\n" for node, volts in seeds.items())
+    held += ".options rshunt=1e12\n"
     nodes = synthesizer.operating_point(held, folder, "whole" if whole else "check_open", vdd)
     if whole:
         open_stop, lead, name = CHECK_STEP_TIME + 2 * period, PHASE_STEP, "whole"
@@ -859,7 +923,7 @@ def loop_bench(folder, includes, vdd, corner):
         return
 
     spent("lock point chosen")
-    fit = phase_fit(measured, params, point, waves, delays, vdd)
+    fit = phase_fit(folder, includes, corner, measured, params, point, delays, vdd)
     wave, slow = settling_run(folder, includes, vdd, preset, vctrl, fit, f_ref)
     ref, fb = edges_of(wave, vdd, SETTLE_STOP - 0.5 / f_ref)
     fb = fb + slow

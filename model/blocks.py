@@ -19,6 +19,15 @@ TAP_FRACTIONS = (0.13, 0.25, 0.47, 0.69, 0.81)
 SETTLED_HZ = 1e6
 WIRE_VCP = 5e-15
 
+# ILFD code of the tuning runs unless given
+TUNING_CODE = 8
+
+# the stepped tuning run's kick, and the larger one of the runs from each level's own operating point,
+# whose two late windows must agree within LEVEL_SETTLED_HZ
+STEPPED_KICK = 1e-3
+LEVEL_KICK = 20e-3
+LEVEL_SETTLED_HZ = 0.3e6
+
 
 def code_sources(prefix, code, bits, vdd):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(bits))
@@ -92,7 +101,7 @@ cwire_ib_vco ib_vco 0 4f
 cwire_ib_ilfd ib_ilfd 0 4f
 
 * start-up kick, since a noiseless symmetric tank never starts
-ikick 0 coil_p pulse(0 1m 50p 20p 20p 100p 1)
+ikick 0 coil_p pulse(0 {kick:g} 50p 20p 20p 100p 1)
 .ic v(xilfd.ring1)=0 v(xilfd.ring2)={vdd:.4f} v(xilfd.ring3)=0 v(xilfd.ring4)={vdd:.4f} v(xilfd.ring5)=0
 """
 
@@ -113,6 +122,58 @@ set wr_singlescale
 set wr_vecnames
 tran {step:g} {stop:g} 0 {step:g}
 wrdata {name}.txt v(coil_p) v(coil_n) v(vctrl) v(ilfd_out) v(clk_fb) v(fb_state0) v(fb_state1)
+rusage time
+.endc
+.end
+"""
+
+# Each level runs from its own operating point, with vcp held behind the real filter. The tank rests
+# at 0 V there, so a 20 mA kick of 100 ps starts it near its full swing. A reset goes before every
+# level, because a second tran in one control block starts from a corrupt state, and the analysis
+# time is printed before each reset, which restarts ngspice's clock.
+LEVELS = """\
+* hogard_vco tuning law from each level's own operating point, band {band}
+{includes}
+{options}
+
+{tank}
+vbase vcp 0 dc {first:.4f}
+xfilter vcp vctrl 0 hogard_filter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{levels}
+rusage time
+.endc
+.end
+"""
+
+LEVEL = """\
+rusage time
+reset
+alter vbase dc = {level:.4f}
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {name}_{index}.txt v(coil_p) v(coil_n) v(vctrl) v(ilfd_out) v(clk_fb) v(fb_state0) v(fb_state1)
+destroy all
+"""
+
+# The oscillator's operating point with its loads at one control level, whose node voltages seed
+# the whole synthesizer's.
+VCO_NODES = """\
+* hogard_vco operating point with its loads, band {band}
+{includes}
+{options}
+
+{tank}
+vbase vcp 0 dc {level:.4f}
+xfilter vcp vctrl 0 hogard_filter
+
+.control
+set num_threads=1
+op
+wrnodev nodes.txt
 rusage time
 .endc
 .end
@@ -177,9 +238,18 @@ def tuning_schedule(levels, hold, start, ramp=1e-9):
 def tuning_deck(band, vdd, corner, includes, levels, hold, start, ilfd_code, name):
     ends, steps = tuning_schedule(levels, hold, start)
     tank = TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
-                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd))
+                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=STEPPED_KICK)
     return TUNING.format(band=band, includes=includes, options=OPTIONS, tank=tank, first=levels[0], steps=steps,
                          step=VCO_STEP, stop=ends[-1], name=name), ends
+
+
+def level_deck(band, vdd, corner, includes, levels, run, ilfd_code, name):
+    tank = TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
+                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=LEVEL_KICK)
+    steps = "".join(LEVEL.format(level=level, step=VCO_STEP, stop=run, name=name, index=index)
+                    for index, level in levels.items())
+    return LEVELS.format(band=band, includes=includes, options=OPTIONS, tank=tank, first=next(iter(levels.values())),
+                         levels=steps)
 
 
 def control_deck(vdd, corner, includes, bands, levels):
@@ -202,16 +272,16 @@ def control_node(folder, includes, vdd, corner, bands, fractions=TAP_FRACTIONS):
     return {band: farads[len(levels) * order:len(levels) * (order + 1)] for order, band in enumerate(bands)}
 
 
-def settled_frequency(time, differential, end, window, gap):
+def settled_frequency(time, differential, end, window, gap, tolerance=SETTLED_HZ):
     """Frequency from two windows before end, [end - 2 window - gap, end - window - gap] and
-    [end - window, end], which must agree within SETTLED_HZ, and how far it moved between them."""
+    [end - window, end], which must agree within tolerance, and how far it moved between them."""
     early = (end - 2 * window - gap, end - window - gap)
     late = (end - window, end)
-    hertz = oscillator.settled_frequency(time, differential, 0.0, early, late, SETTLED_HZ)
+    hertz = oscillator.settled_frequency(time, differential, 0.0, early, late, tolerance)
     return hertz, hertz - measure.frequency(time, differential, 0.0, start=early[0], stop=early[1])
 
 
-def tuning_law(folder, includes, vdd, corner, band, hold, start, window, gap, ilfd_code=8, options=None,
+def tuning_law(folder, includes, vdd, corner, band, hold, start, window, gap, ilfd_code=TUNING_CODE, options=None,
                fractions=TAP_FRACTIONS):
     """Settled frequency and swing of one band at the taps (fractions of vdd)."""
     levels = [fraction * vdd for fraction in fractions]
@@ -231,6 +301,64 @@ def tuning_law(folder, includes, vdd, corner, band, hold, start, window, gap, il
         inside = (time >= end - window) & (time <= end)
         swing.append(min(np.ptp(wave["v(coil_p)"][inside]), np.ptp(wave["v(coil_n)"][inside])) / 2)
     return {"vctrl": levels, "hertz": hertz, "drift": drift, "swing": swing, "wave": wave}
+
+
+def level_law(folder, includes, vdd, corner, band, runs, window, gap, ilfd_code=TUNING_CODE, options=None,
+              fractions=TAP_FRACTIONS, tolerance=LEVEL_SETTLED_HZ):
+    """Settled frequency and swing of one band at the taps (fractions of vdd), each level from its
+    own operating point. A level whose two late windows disagree runs again for the next of runs,
+    and fails after the last."""
+    name = f"levels_band{band}" if len(fractions) > 1 else f"levels_band{band}_{round(100 * fractions[0])}"
+    waiting = {index: fraction * vdd for index, fraction in enumerate(fractions)}
+    found, last = {}, None
+    for attempt, run in enumerate(runs):
+        deck_name = name if attempt == 0 else f"{name}_longer{attempt}"
+        deck = level_deck(band, vdd, corner, includes, waiting, run, ilfd_code, deck_name)
+        if options:
+            deck = deck.replace(OPTIONS, options)
+        ngspice.run(deck, folder / deck_name, deck_name)
+        unsettled = {}
+        for index, level in waiting.items():
+            wave = ngspice.read_table(folder / deck_name / f"{deck_name}_{index}.txt")
+            time = wave["time"]
+            differential = wave["v(coil_p)"] - wave["v(coil_n)"]
+            try:
+                hertz, moved = settled_frequency(time, differential, run, window, gap, tolerance)
+            except oscillator.NotSettled as error:
+                unsettled[index], last = level, error
+                continue
+            inside = time >= run - window
+            swing = min(np.ptp(wave["v(coil_p)"][inside]), np.ptp(wave["v(coil_n)"][inside])) / 2
+            found[index] = {"hertz": hertz, "drift": moved, "swing": swing, "wave": wave, "run": run}
+        waiting = unsettled
+        if not waiting:
+            break
+    if waiting:
+        raise ngspice.SimulationError(f"band {band}: level{'s' if len(waiting) > 1 else ''} "
+                                      f"{', '.join(f'{level:.3f} V' for level in waiting.values())} not settled "
+                                      f"after {runs[-1] * 1e9:.1f} ns ({last})")
+    ordered = [found[index] for index in range(len(fractions))]
+    return {"vctrl": [fraction * vdd for fraction in fractions], **{key: [level[key] for level in ordered]
+                                                                    for key in ("hertz", "drift", "swing", "wave", "run")}}
+
+
+def vco_nodes(folder, includes, vdd, corner, band, level, ilfd_code=TUNING_CODE):
+    """Node voltages inside the oscillator at its operating point with vcp at level (V), as
+    {node: volts} with the instance name left off."""
+    tank = TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
+                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=LEVEL_KICK)
+    name = f"vco_nodes_band{band}"
+    ngspice.run(VCO_NODES.format(band=band, includes=includes, options=OPTIONS, tank=tank, level=level),
+                folder / name, name)
+    path = folder / name / "nodes.txt"
+    found = {}
+    for line in (path.read_text() if path.is_file() else "").splitlines():
+        match = re.match(r"\.ic v\(xvco\.(\S+)\) = (\S+)$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise ngspice.SimulationError(f"{path}: no node voltages of the oscillator")
+    return found
 
 
 # pump

@@ -78,17 +78,25 @@ def continuous_gain(point, sampling=True):
     return gain
 
 
-def sampled_system(point):
-    """The loop gain per reference cycle as a discrete state space, L(z) = Icp T C e^{A(T - tau)}
-    (zI - e^{AT})^{-1} B z^{-m}: the charge of cycle k enters as an impulse tau after its edges,
-    and the feedback edge of cycle k + 1 + m reads the phase tau - mT before the next edge."""
+def sampled_matrices(point):
+    """The sampled loop's transition e^{AT}, input Icp T B and output C e^{A(T - tau)}, and the
+    whole reference cycles m of its delay."""
     a, b, c = plant(point)
     period = 1 / point.f_ref
     whole = math.floor(point.delay / period)
     rest = point.delay - whole * period
     transition = scipy.linalg.expm(a * period)
     output = c @ scipy.linalg.expm(a * (period - rest))
-    system = control.ss(transition, point.icp * period * b, output, 0, dt=period)
+    return transition, point.icp * period * b, output, whole
+
+
+def sampled_system(point):
+    """The loop gain per reference cycle as a discrete state space, L(z) = Icp T C e^{A(T - tau)}
+    (zI - e^{AT})^{-1} B z^{-m}: the charge of cycle k enters as an impulse tau after its edges,
+    and the feedback edge of cycle k + 1 + m reads the phase tau - mT before the next edge."""
+    period = 1 / point.f_ref
+    transition, entry, output, whole = sampled_matrices(point)
+    system = control.ss(transition, entry, output, 0, dt=period)
     if whole:
         system = system * control.tf([1], [1] + [0] * whole, dt=period)
     return system
@@ -96,11 +104,16 @@ def sampled_system(point):
 
 def sampled_gain(point):
     """L(e^{j 2 pi f T}) as a function of frequency (Hz), the exact sampled loop gain."""
-    system = sampled_system(point)
+    transition, entry, output, whole = sampled_matrices(point)
+    identity = np.eye(transition.shape[0])
 
+    # solve (zI - e^{AT}) x = B at every frequency in one stacked call
     def gain(hertz):
         hertz = np.atleast_1d(np.asarray(hertz, dtype=float))
-        values = np.asarray(system(np.exp(2j * math.pi * hertz / point.f_ref))).reshape(-1)
+        z = np.exp(2j * math.pi * hertz / point.f_ref)
+        states = np.linalg.solve(z[:, None, None] * identity - transition,
+                                 np.broadcast_to(entry, (z.size,) + entry.shape))
+        values = (output @ states)[:, 0, 0] * z ** -whole
         return values if values.size > 1 else values[0]
 
     return gain
@@ -133,17 +146,17 @@ def margins(point, points=3000):
     0.45 of the reference. Its polynomial method is not used, because the two poles at z = 1 make
     it find crossings that are not there. A bisection on the sampled gain must agree.
     """
-    system = sampled_system(point)
+    gain = sampled_gain(point)
     omega = 2 * math.pi * np.logspace(4, math.log10(0.45 * point.f_ref), points)
     with warnings.catch_warnings():
         # margin() warns where a response has no phase crossover
         warnings.simplefilter("ignore", UserWarning)
-        _, phase, _, crossover = control.margin(control.frd(system, omega))
+        _, phase, _, crossover = control.margin(control.frd(gain(omega / (2 * math.pi)), omega, 1 / point.f_ref))
     name = f"band {point.band} at {point.f_ref / 1e6:.0f} MHz"
     if not (np.isfinite(phase) and np.isfinite(crossover) and crossover > 0):
         raise ValueError(f"{name}: the sampled loop has no unity-gain crossing")
     bandwidth = crossover / (2 * math.pi)
-    check = crossing(sampled_gain(point), high=0.45 * point.f_ref)
+    check = crossing(gain, high=0.45 * point.f_ref)
     if abs(check[0] / bandwidth - 1) > 0.001 or abs(check[1] - phase) > 0.1:
         raise ValueError(f"{name}: margin() gives {bandwidth / 1e6:.3f} MHz and {phase:.2f} degrees, the sampled "
                          f"gain {check[0] / 1e6:.3f} MHz and {check[1]:.2f} degrees")

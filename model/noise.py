@@ -49,6 +49,10 @@ class NoiseError(RuntimeError):
     pass
 
 
+class SpreadError(NoiseError):
+    pass
+
+
 # ngspice runs
 
 FAILURES = ("error:", "timestep too small", "could not find a valid modelname", "unknown subckt",
@@ -340,7 +344,7 @@ def fourier_fit(theta, values, harmonics=HARMONICS):
     design = fourier_basis(theta, harmonics)
     coefficients, _, rank, singular = np.linalg.lstsq(design, values, rcond=None)
     if rank < design.shape[1] or singular[0] > FIT_CONDITION * singular[-1]:
-        raise NoiseError("the samples do not spread over the cycle")
+        raise SpreadError("the samples do not spread over the cycle")
     return coefficients
 
 
@@ -383,9 +387,29 @@ def cycle_mean(theta, values):
 
 
 def vco_kicks(folder, includes, vdd, operating):
-    """Kick run of the VCO: its ISF per unit charge, period, swing and the states of a late cycle."""
+    """Kick run of the VCO: its ISF per unit charge, period, swing and the states of a late cycle.
+
+    The kicks are timed on the nominal period. An oscillator 2.8 MHz above it crowded their phases
+    into eight groups, so where the fit finds them crowded the run is repeated with the kicks timed
+    on the period that the first run settled at.
+    """
     nominal = 1 / (RATIO * operating["f_ref"])
-    deck, centres, charge = kick_deck(includes, vdd, operating, nominal)
+    try:
+        return kick_run(folder, includes, vdd, operating, nominal)
+    except CrowdedKicks as crowded:
+        return kick_run(Path(folder) / "retimed", includes, vdd, operating, crowded.period)
+
+
+class CrowdedKicks(NoiseError):
+    def __init__(self, period):
+        super().__init__(f"the kick phases crowd together at {1e-6 / period:.2f} MHz")
+        self.period = period
+
+
+def kick_run(folder, includes, vdd, operating, timing):
+    """One kick run with the kicks timed on the period timing (s)."""
+    folder = Path(folder)
+    deck, centres, charge = kick_deck(includes, vdd, operating, timing)
     run_deck(deck, folder, "vco_kicks")
     wave = read_table(folder / "wave.txt")
     t = wave["time"]
@@ -399,7 +423,12 @@ def vco_kicks(folder, includes, vdd, operating):
     on_n = np.arange(centres.size) % 2 == 1
     theta_p = np.where(on_n, theta + np.pi, theta) % (2 * np.pi)
     per_charge = shifts / (signs * charge)
-    coefficients = fourier_fit(theta_p, per_charge)
+    try:
+        coefficients = fourier_fit(theta_p, per_charge)
+    except SpreadError as error:
+        if timing == period:
+            raise
+        raise CrowdedKicks(period) from error
     scatter = float(np.std(per_charge - fourier_value(coefficients, theta_p)))
 
     late = t > t[-1] - 4 * period

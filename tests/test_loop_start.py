@@ -105,7 +105,7 @@ def test_piecewise_interpolates_and_holds_its_ends():
 
 
 def test_tuning_expression_follows_the_tuning_law_in_mhz():
-    law = TuningLaw(TAPS, [3.10e9, 3.13e9, 3.19e9, 3.24e9, 3.26e9])
+    law = TuningLaw(TAPS, [3.10e9, 3.13e9, 3.19e9, 3.24e9, 3.26e9]).local(TAPS[2], 0.5, 0.6)
     expression = synthesizer.tuning_expression("v(x)", law)
     for v in (0.0, TAPS[0], 0.6, TAPS[2], 1.3, TAPS[4], 1.8):
         assert evaluate(expression, v) * 1e6 == pytest.approx(law.frequency(v), abs=1.0)

@@ -1,6 +1,7 @@
 """Known-answer tests of the block measurements behind the loop model"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -55,6 +56,51 @@ def test_settled_frequency_reads_the_late_window_and_fails_on_drift():
     drifting = np.sin(2 * np.pi * (3.2e9 * t + 0.5 * 1e15 * t ** 2))
     with pytest.raises(NotSettled):
         blocks.settled_frequency(t, drifting, 30e-9, 2e-9, 1e-9)
+
+
+def fake_level_runs(drifting, always=False):
+    """A stand-in for ngspice.run on the level decks: each level's tank runs at 3000 MHz plus
+    100 MHz/V of vcp, and the levels in drifting chirp 1 MHz/ns in the first deck (every deck if
+    always). Returns the stand-in and the list of levels each deck held."""
+    decks = []
+
+    def run(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        found = re.findall(r"alter vbase dc = (\S+)\ntran (\S+) (\S+) 0 \S+\nwrdata (\S+)", deck)
+        decks.append([float(level) for level, *_ in found])
+        for level, step, stop, table in found:
+            t = np.arange(0, float(stop) + float(step) / 2, float(step))
+            rate = 1e15 if float(level) in drifting and (always or len(decks) == 1) else 0.0
+            phase = (3000e6 + 100e6 * float(level)) * t + 0.5 * rate * t ** 2
+            positive = 0.4 * np.sin(2 * np.pi * phase)
+            columns = [t, positive, -positive] + [np.zeros_like(t)] * 5
+            names = "time v(coil_p) v(coil_n) v(vctrl) v(ilfd_out) v(clk_fb) v(fb_state0) v(fb_state1)"
+            np.savetxt(folder / table, np.column_stack(columns), header=names, comments="")
+        return ""
+
+    return run, decks
+
+
+def test_level_law_reads_each_level_and_runs_an_unsettled_one_again(tmp_path, monkeypatch):
+    run, decks = fake_level_runs({0.45})
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    monkeypatch.setattr(blocks, "coil", lambda corner: "xcoil coil_p coil_n 0 0 hogard_coil")
+    print("level runs of a stand-in tank, V_lo drifting in the first deck")
+    found = blocks.level_law(tmp_path, "", 1.8, "tt", 3, (8e-9, 16e-9), 1e-9, 0.0)
+    expected = [3000e6 + 100e6 * fraction * 1.8 for fraction in blocks.TAP_FRACTIONS]
+    assert found["hertz"] == pytest.approx(expected, rel=1e-5)
+    assert found["run"] == [8e-9, 16e-9, 8e-9, 8e-9, 8e-9]
+    assert found["swing"] == pytest.approx([0.4] * 5, rel=0.01)
+    assert decks[1] == [0.45]
+
+
+def test_level_law_fails_on_a_level_that_never_settles(tmp_path, monkeypatch):
+    run, decks = fake_level_runs({0.846}, always=True)
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    monkeypatch.setattr(blocks, "coil", lambda corner: "xcoil coil_p coil_n 0 0 hogard_coil")
+    with pytest.raises(SimulationError):
+        blocks.level_law(tmp_path, "", 1.8, "tt", 3, (8e-9, 16e-9), 1e-9, 0.0)
+    assert decks[-1] == [0.846]
 
 
 def test_echoed_lines_must_all_be_there():
@@ -211,3 +257,23 @@ echo divider 0 $&half >> figures.txt
     assert blocks.echoed(text, "divider", 1) == pytest.approx([1.2])
     with pytest.raises(SimulationError):
         blocks.run_for_figures(deck.replace(" >> figures.txt", ""), tmp_path, "silent")
+
+
+def test_vco_nodes_keep_the_oscillator_nodes_and_fail_without_them(tmp_path, monkeypatch):
+    written = {"text": ".ic v(xvco.tail) = 0.91\n.ic v(xvco.gate_mid) = 1.2585\n.ic v(xbias.nbias) = 0.75\n"
+                       ".ic v(vctrl) = 0.67\n"}
+
+    def run(deck, folder, name):
+        assert "op\nwrnodev nodes.txt" in deck and "vbase vcp 0 dc 0.6677" in deck
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "nodes.txt").write_text(written["text"])
+        return ""
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    monkeypatch.setattr(blocks, "coil", lambda corner: "xcoil coil_p coil_n 0 0 hogard_coil")
+    found = blocks.vco_nodes(tmp_path, "", 1.8, "tt", 4, 0.6677)
+    assert found == {"tail": 0.91, "gate_mid": 1.2585}
+
+    written["text"] = ".ic v(xbias.nbias) = 0.75\n"
+    with pytest.raises(SimulationError):
+        blocks.vco_nodes(tmp_path / "other", "", 1.8, "tt", 4, 0.6677)

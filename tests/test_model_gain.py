@@ -8,7 +8,7 @@ import control
 import numpy as np
 import pytest
 
-from model.gain import OperatingPoint, continuous_gain, margins, sampled_system
+from model.gain import OperatingPoint, continuous_gain, margins, sampled_gain, sampled_system
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_model_loop import forced, make_params, run, times  # noqa: E402
@@ -48,6 +48,22 @@ def test_sampled_loop_tends_to_the_continuous_one_at_a_fast_reference():
     index = np.argmin(np.abs(np.abs(gain(hertz)) - 1))
     assert sampled[0] == pytest.approx(hertz[index], rel=2e-3)
     assert sampled[1] == pytest.approx(180 + np.degrees(np.angle(gain(hertz[index]))), abs=0.2)
+
+
+def test_batched_sampled_gain_matches_the_system_point_by_point():
+    # a delay past one reference period puts a whole cycle of z^-1 behind the state space
+    for delay in (0.75e-9, 7.2e-9):
+        point = nominal(delay=delay)
+        system = sampled_system(point)
+        hertz = np.logspace(4, math.log10(0.45 * point.f_ref), 200)
+        print(f"sampled gain at 200 points with {delay * 1e9:.2f} ns of delay")
+        batched = sampled_gain(point)(hertz)
+        single = np.array([complex(np.squeeze(system(np.exp(2j * math.pi * f / point.f_ref)))) for f in hertz])
+        assert batched.shape == single.shape
+        assert np.max(np.abs(batched / single - 1)) < 1e-10
+
+    # one frequency gives one value
+    assert np.ndim(sampled_gain(nominal())(3e6)) == 0
 
 
 def test_more_gain_raises_the_crossover_and_a_farther_ilfd_pole_the_margin():
