@@ -8,7 +8,7 @@ CONFIG := signoff/hogard.toml
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit layout pex ctrl-picture signoff blocks crossings vco-settling clean
+.PHONY: lock test unit layout pex ctrl-picture rows signoff blocks crossings vco-settling clean
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up the Python environment in $(VENV)"
@@ -34,6 +34,12 @@ ctrl-picture: $(VENV)/ready
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
 	@test -f build/flow/results/sky130hd/hogard_ctrl/base/6_final.gds || $(PYTHON) flow/run.py
 	$(PYTHON_EXE) flow/picture.py build/flow/results/sky130hd/hogard_ctrl/base/6_final.gds doc/img/ctrl_layout.png
+
+# datasheet table of every row from the last `make test`; RUN names that run in the table's heading
+RUN ?= the last sign-off run in build/signoff
+rows: $(VENV)/ready
+	$(PYTHON) tools/datasheet_rows.py doc/rows.md "$(RUN)" \
+		signoff/hogard.toml=build/signoff/hogard/spec/values.csv signoff/ilfd.toml=build/signoff/ilfd/spec/values.csv
 
 # Magic's extraction of the drawn ILFD through signoff, its parallel fingers and long resistor chains merged for the benches
 pex: layout

@@ -112,8 +112,9 @@ in the wrong state (caught by the logic bench), and a via left out of the drawn 
 ## Tools
 
 You need ngspice 45, Icarus Verilog 13, Magic and Netgen (for the drawn ILFD's DRC, LVS and
-extraction), a Python with the klayout module named by `$PYTHON_EXE` (for the layout), Python 3.11
-with `venv`, GNU make and the `signoff` command. `signoff` is the project's sign-off tool. Its last
+extraction), a Python with the klayout module named by `$PYTHON_EXE` (for the layout),
+OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys, OpenROAD and KLayout (for the logic's
+flow), Python 3.11 with `venv`, GNU make and the `signoff` command. `signoff` is the project's sign-off tool. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. The PDK is sky130A under `$PDK_ROOT`. The Python environment (numpy, scipy, matplotlib,
 pytest, python-control and cocotb) is set up by make in `.venv`.
@@ -126,6 +127,7 @@ pytest, python-control and cocotb) is set up by make in `.venv`.
 | `make layout` | Draws the ILFD into `build/gds/hogard_ilfd.gds` and writes `doc/img/ilfd_layout.png` |
 | `make pex` | Extracts the drawn ILFD through `signoff extract` and merges its parallel fingers and long resistor chains into `build/pex/hogard_ilfd.spice`, the netlist that every bench simulates |
 | `make lock` | Runs the whole transistor loop at tt for 2 us from its presets with a 1 ns reference phase step, prints its figures with the model's agreement, and writes `doc/img/lock_transient.png` |
+| `make ctrl-picture` | Writes `doc/img/ctrl_layout.png` from the flow bench's routed hogard_ctrl, running the flow first if it has not run |
 | `make crossings` | Runs each block's shortest bench at the crossing corners and writes `doc/crossings.md` |
 | `make vco-settling` | Runs the VCO for 300 ns after start-up and after a control step at tt, ss and ff |
 
@@ -137,7 +139,8 @@ CI whose results are recorded in `doc/crossings.md` and in the VCO's failure not
 
 The model bench and the loop bench are one script, `benches/pll.py`. As the model bench it measures
 every block at the corner through ngspice (tuning laws of the bands that hold part of 3.12 to 3.28
-GHz, read from two late windows, the control node, the filter, the pump's DC current, output
+GHz at seven control levels, each from its own operating point with the ILFD code that the band
+keeps and read from two late windows, the control node, the filter, the pump's DC current, output
 admittance and charge gain, the ILFD's free-running map, tracking pole and lock edges, and the
 dividers' delay) and builds the loop model of `model/` from them. It prints the bandwidth and phase
 margin of the sampled loop at every lock point that calibration reaches, an acquisition sweep from
@@ -164,6 +167,12 @@ holds part of 3.12 to 3.28 GHz, finds the lock edges of each code at the weakest
 on a chirp, sweeps the band that comes nearest a lock edge from V_lo to V_hi with the tank itself
 driving the ILFD, which must hold lock, and prints the smallest margin as `margin_mhz`.
 
+The flow bench (`flow/run.py`) takes hogard_ctrl from the RTL that the logic bench simulates
+through the stock OpenROAD flow on sky130hd (synthesis with read_slang, floorplan, placement, clock
+tree and routing) with its constraints in `flow/hogard_ctrl.sdc`, times it at the slow and fast
+libraries with a 5 % derate, and prints the violations after routing, each corner's setup and hold
+slack, the cell count, the area and the power, all parsed from the flow's own reports.
+
 The logic bench (`benches/logic/run.py`) runs hogard_ctrl under Icarus with cocotb, around the
 time-domain loop model, through every case of the specification, and prints `failures` and
 `cases`.
@@ -175,6 +184,7 @@ time-domain loop model, through every case of the specification, and prints `fai
 | `spice/` | One subcircuit a block, and the top level `hogard_pll.spice` that wires them |
 | `layout/` | The ILFD's layout script and the configuration that `make pex` extracts it with |
 | `rtl/` | hogard_ctrl, one module a file, and the generated pump-code rule |
+| `flow/` | The flow bench, its ORFS configuration and constraints, and the routed picture's script |
 | `model/` | The loop model: parameters, tuning law, sampled gain, time-domain loop, calibration, acquisition, block measurements and the jitter estimate |
 | `benches/` | Testbenches, as ngspice decks, Python command benches and the cocotb logic bench |
 | `hogard/` | Simulation runner and measurement code used by the benches |
