@@ -266,21 +266,14 @@ and no limit of the specification, and changes no block's architecture.
        tail as the varactors' lag, and the model bench reads each tuning level from its own
        operating point.
      - ``make vco-settling`` at tt, ss and ff.
-   * - B5
-     - The loop bench, the model bench and the pump bench take more CPU time than the plan's
-       900, 600 and 200 CPU-s at some corners.
-     - minor
-     - The plan's bench budgets give way to the measured figures below, and only the whole
-       of CI is held to 200 CPU-minutes.
-     - The sum of cpu_s and the CPU time of the last CI run, in the README.
 
 Measured CPU time
 -----------------
 
-Each bench prints its own cpu_s. The figures below are from the CI run of commit 08fbe37 on this
-machine, before the ILFD was drawn, which ran eight benches at a time on eight cores, so they read
-somewhat high. The README gives those of the CI run of commit 7b278bc, on the extracted ILFD. A bench with
-mismatch samples runs once for each sample.
+Each bench prints its own cpu_s. The figures below are from the CI run of commit c4fc1a3 on this
+machine, which ran four benches at a time on eight cores. The plan's budgets of 900, 600 and 200
+CPU-s a corner for the loop, model and pump benches hold at every corner. The whole run took
+132.2 CPU-minutes against the 200 allowed.
 
 .. list-table::
    :header-rows: 1
@@ -292,64 +285,75 @@ mismatch samples runs once for each sample.
      - ff (s)
      - Note
    * - loop
-     - 885
-     - 868
-     - 1053
+     - 599
+     - 603
+     - 733
      - Two-run form: block runs at the lock points, settling run, and the open and closed
-       transistor runs. The whole transistor loop at tt is ``make lock``, outside CI.
+       transistor runs. The whole transistor loop at tt is ``make lock``, outside CI (2870 CPU-s).
    * - model
-     - 466
-     - 532
-     - 454
-     - Block runs, the logic's 24 cold starts, and at ss the jitter estimate.
+     - 321
+     - 510
+     - 332
+     - Block runs, the logic's 24 cold starts, and at ss the jitter estimate. The filter fault
+       runs it again at each corner.
    * - vco
-     - 363
-     - 333
-     - 374
+     - 349
+     - 286
+     - 298
      - Eight tuning curves, the ILFD map, chirped lock edges at the kept codes and the
        divide-by-32 chirp.
+   * - flow
+     - 424
+     -
+     -
+     - Runs once, with no transistor corner, on two cores.
+   * - ilfd (signoff/ilfd.toml)
+     - 229
+     - 171
+     - 182
+     - Band ends, the ILFD's calibration, lock edges and the tank sweep.
    * - dcm
-     - 21 to 29
-     - 19 to 24
-     - 31 to 40
-     - For each of 8 mismatch samples.
+     - 148
+     - 145
+     - 227
+     - Sum of 8 mismatch samples.
    * - pump
-     - 122
-     - 109
-     - 208
-     - Over the plan's 200 s at ff (listed).
+     - 93
+     - 87
+     - 150
+     -
    * - ilfd
-     - 88
-     - 62
-     - 90
-     -
-   * - clamp
-     - 42
-     - 44
-     - 70
-     -
-   * - pfd
-     - 52
-     - 44
-     - 54
-     -
-   * - dividers
-     - 45
-     - 40
-     - 43
-     -
+     - 126
+     - 99
+     - 140
+     - Two chirp rates at each lock edge.
    * - logic
-     - 68
+     - 67
      -
      -
      - Runs once, with no transistor corner.
-   * - bias
-     - 5
-     - 5
-     - 5
+   * - clamp
+     - 28
+     - 28
+     - 51
+     -
+   * - pfd
+     - 34
+     - 30
+     - 31
+     -
+   * - dividers
+     - 30
+     - 30
+     - 36
      -
    * - buffer
-     - 1 to 2
-     - 2
-     - 1 to 2
-     - For each of 12 mismatch samples.
+     - 15
+     - 14
+     - 16
+     - Sum of 12 mismatch samples.
+   * - bias
+     - 4
+     - 4
+     - 4
+     -

@@ -49,9 +49,20 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         rows.load_values(tmp_path / "absent.csv")
     with pytest.raises(rows.RowsError):
         rows.load_values(CASES / "rows_garbled.csv")
+    nowhere = tmp_path / "nowhere.csv"
+    nowhere.write_text("row,where,value,unit,netlist\ngain,,21.0,dB,schematic\n")
+    with pytest.raises(rows.RowsError):
+        rows.load_values(nowhere)
     empty = tmp_path / "empty.csv"
     empty.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(rows.RowsError):
         rows.load_values(empty)
     with pytest.raises(rows.RowsError):
         rows.load_rows(tmp_path / "absent.toml")
+
+
+def test_figure_of_no_corner_keeps_its_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,the bounding box of a cell,30,dB,layout\n")
+    table = rows.table(rows.load_rows(CASES / "rows_config.toml"), rows.load_values(path))
+    assert "| 30 (the bounding box of a cell) |" in table[2]

@@ -42,8 +42,13 @@ def load_values(path):
             raise RowsError(f"{path}: not a values table (columns {reader.fieldnames})")
         for line, record in enumerate(reader, start=2):
             corner = record["where"].split(",")[0].strip()
+            if not corner:
+                raise RowsError(f"{path}:{line}: the figure says nowhere where it was measured")
+
+            # A figure that no corner bears on, such as a layout's area, goes under tt with its place.
             if corner not in CORNERS:
-                raise RowsError(f"{path}:{line}: unknown corner in {record['where']!r}")
+                corner = "tt"
+                values.setdefault(record["row"], {"netlist": record["netlist"], "corners": {}})["where"] = record["where"]
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
@@ -99,10 +104,14 @@ def table(rows, values):
             status = "met"
         else:
             status = "not met"
-        if row.get("stretch"):
+        if found and row.get("min") is None and row.get("max") is None:
+            status = "reported"
+        elif row.get("stretch"):
             status += " (stretch)"
         if row.get("out_of_reach"):
             status += ", out of reach"
+        if found and found.get("where"):
+            cells[0] += f" ({found['where']})"
         name = row["name"] + (" (project)" if row["project"] else "")
         lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {status} |")

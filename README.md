@@ -21,42 +21,41 @@ devices under `spice/`, and the logic is SystemVerilog under `rtl/`.
 
 ## Results
 
-The tables give the state of every row of the specification and of the project's own rows. Every
-figure comes from the schematic (transistor netlists with junction areas and estimated wire
-loads), from the extracted layout, from the loop model built from block runs at the same corner, or
-from the RTL, as the source column says. The ILFD is drawn, and every bench that simulates it runs
-its extracted netlist with the other blocks as schematics, so the rows that rest on the ILFD say
-"extracted layout". All figures come from one run, the CI run of commit 7b278bc on this machine
-(`signoff run` on `signoff/hogard.toml` and `signoff/ilfd.toml` with four benches at a time), whose
-netlists, layout and RTL are those of this release, unless the row names another. Two bench
-functions were merged after it (commits ca98a55 and 497c699), and the model, vco and ILFD benches
-at ss then printed the same figures (development runs rev_model_ss, rev_vco_ss and rev_ilfd_ss). Its
-verdicts were SIGNOFF OPEN for the synthesizer, with only listed rows failing, and SIGNOFF PASS for
-the drawn ILFD. `signoff run` measures them again in every CI run and writes them to
-`build/signoff/hogard/report.json` and `build/signoff/ilfd/report.json`.
+The tables give every row of the specification and the project's own rows. Every figure comes
+from the schematic (transistor netlists with junction areas and estimated wire loads), from the
+extracted layout, from the loop model built from block runs at the same corner, from the RTL or
+from the routed logic, as the source column says. The ILFD is drawn, and every bench that simulates
+it runs its extracted netlist with the other blocks as schematics. All figures come from one run,
+the CI run of commit c4fc1a3 on this machine (`.ci/run` on a clean clone with an empty HOME, which
+runs `signoff run` on `signoff/hogard.toml` and `signoff/ilfd.toml` with four benches at a time),
+unless the row names another. Its verdicts were SIGNOFF OPEN for the synthesizer, with only the
+listed rows failing, and SIGNOFF PASS for the drawn ILFD. `doc/rows.md` gives every row with its
+limit and its least and greatest figure at each corner, generated from that run's figures.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| cover_low | at most 3120 MHz | 2962.1 MHz | 2837.2 MHz | 3076.2 MHz | schematic VCO with the extracted ILFD, vco bench |
-| cover_high | at least 3280 MHz | 3455.1 MHz | 3314.3 MHz | 3581.4 MHz | schematic VCO with the extracted ILFD, vco bench |
-| band_span | 80 to 150 MHz | 115.1 to 116.4 MHz | 95.2 to 98.1 MHz | 131.3 to 134.0 MHz | schematic VCO with the extracted ILFD, vco bench |
-| band_overlap | at least 0.333 | 0.465 or more | 0.351 or more | 0.537 or more | schematic VCO with the extracted ILFD, vco bench |
-| ilfd_margin_low | at least 20 MHz | 146.5 MHz or more | 136.0 MHz or more | 164.4 MHz or more | extracted layout, vco bench |
-| ilfd_margin_high | at least 20 MHz | 140.7 MHz or more | 119.3 MHz or more | 136.0 MHz or more | extracted layout, vco bench |
-| ilfd_margin (drawn ILFD's own) | at least 20 MHz | 140.7 MHz | 119.3 MHz | 136.0 MHz | extracted layout, ilfd bench of `signoff/ilfd.toml` |
-| div32_margin | at least 10 % | 74.6 % | 38.6 % | 131.8 % | schematic, vco bench |
+| cover_low | at most 3120 MHz | 2964.7 MHz | 2839.8 MHz | 3078.8 MHz | schematic VCO with the extracted ILFD, vco bench |
+| cover_high | at least 3280 MHz | 3459.0 MHz | 3318.2 MHz | 3585.7 MHz | schematic VCO with the extracted ILFD, vco bench |
+| band_span | 80 to 150 MHz | 115.4 to 116.6 MHz | 95.5 to 98.3 MHz | 132.2 to 133.8 MHz | schematic VCO with the extracted ILFD, vco bench |
+| band_overlap | at least 0.333 | 0.464 or more | 0.351 or more | 0.536 or more | schematic VCO with the extracted ILFD, vco bench |
+| ilfd_margin_low | at least 20 MHz | 176.2 MHz or more | 136.1 MHz or more | 156.2 MHz or more | extracted layout, vco bench |
+| ilfd_margin_high | at least 20 MHz | 155.7 MHz or more | 133.1 MHz or more | 153.1 MHz or more | extracted layout, vco bench |
+| ilfd_margin (drawn ILFD's own) | at least 20 MHz | 155.7 MHz | 133.1 MHz | 153.1 MHz | extracted layout, ilfd bench of `signoff/ilfd.toml` |
+| div32_margin | at least 10 % | 74.4 % | 38.5 % | 131.5 % | schematic, vco bench |
 | lock_time | at most 50 us | 31.26 us | 31.67 us | 32.49 us | model from the extracted ILFD and the schematics, with the RTL, 24 cold starts a corner |
-| bandwidth | 2.5 to 6 MHz | 2.88 to 3.68 MHz | 3.16 to 3.48 MHz | 3.04 to 3.57 MHz | model from the extracted ILFD and the schematics |
-| phase_margin | at least 50 deg | 66.6 deg or more | 65.6 deg or more | 68.1 deg or more | model from the extracted ILFD and the schematics |
-| jitter | at most 1.5 ps (stretch 1.2) | | 1.33 ps | | model from the extracted ILFD and the schematics, an estimate |
-| ref_spur | at most -40 dBc (stretch -45) | -66.9 dBc | -66.2 dBc | -67.9 dBc | schematic, pump bench |
+| bandwidth | 2.5 to 6 MHz | 3.14 to 3.70 MHz | 3.09 to 3.62 MHz | 3.01 to 3.64 MHz | model from the extracted ILFD and the schematics |
+| phase_margin | at least 50 deg | 66.0 deg or more | 65.1 deg or more | 68.0 deg or more | model from the extracted ILFD and the schematics |
+| jitter | at most 1.5 ps (stretch 1.2 ps) | | 1.314 ps | | model from the extracted ILFD and the schematics, an estimate; misses the stretch |
+| ref_spur | at most -40 dBc (stretch -45 dBc) | -66.9 dBc | -66.2 dBc | -67.9 dBc | schematic, pump bench; meets the stretch |
 | duty | 45 to 55 %, 3 sigma of 12 samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | schematic, buffer bench |
 | dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | schematic, dcm bench |
-| power | at most 40 mW at tt | 14.43 mW | | | extracted ILFD and schematics, loop bench transistor run |
-| lock_typical, lock_corners | at most 10 ps | 2.33 ps | 1.37 ps | 1.49 ps | extracted ILFD and schematics, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
-| model_agreement | at most 20 % | 5.17 % | 4.56 % | 2.19 % | model against the settling run, extracted ILFD and schematics |
+| power | at most 40 mW at tt | 14.33 mW | | | extracted ILFD and schematics, loop bench transistor run |
+| lock_typical, lock_corners | at most 10 ps | 1.70 ps | 2.25 ps | 4.81 ps | extracted ILFD and schematics, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
+| model_agreement | at most 20 % | 3.79 % | 3.96 % | 5.74 % | model against the settling run, extracted ILFD and schematics |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 failures in 12 cases | | | RTL, logic bench |
-| flow_violations and slack rows | 0 violations, no negative slack | not measured, the flow is not built yet | | | routed logic |
+| flow_violations | 0 | 0 | | | routed logic, flow bench |
+| setup_slack_slow, setup_slack_fast | at least 0 ns with a 5 % derate | | 0.0108 ns (slow library) | 0.846 ns (fast library) | routed logic, flow bench |
+| hold_slack_slow, hold_slack_fast | at least 0 ns with a 5 % derate | | 0.2857 ns (slow library) | 0.0937 ns (fast library) | routed logic, flow bench |
 | ilfd_area | reported | 28105 um2 | | | extracted layout, `signoff/hogard.toml` and `signoff/ilfd.toml` |
 
 The project adds its own rows for the design review's fixes and the blocks' budgets.
@@ -68,46 +67,49 @@ The project adds its own rows for the design review's fixes and the blocks' budg
 | static_offset | -32 to 32 ps | -10.3 to -7.7 ps | -18.2 to -15.6 ps | -6.6 to -6.0 ps | schematic, pump bench |
 | hold_step | at most 100 mV | 43.5 mV | 73.7 mV | 44.5 mV | schematic, pump bench |
 | pump_off_current | at most 1 uA | 0.013 uA | 0.246 uA | 0.003 uA | schematic, pump bench |
-| charge_gain | -3 to 3 % | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | schematic, pump bench, not met (listed) |
+| charge_gain | -3 to 3 % | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | schematic, pump bench, out of reach (listed) |
 | clamp_high | -200 to 100 mV | 30.1 mV | -105.9 mV | 47.6 mV | schematic, clamp bench |
 | clamp_low | -200 to 100 mV | 64.1 mV | 24.2 mV | 61.8 mV | schematic, clamp bench |
 | force_settle | at most 390 ns | 100.0 ns | 87.7 ns | 64.1 ns | schematic, clamp bench |
 | release_unlocked | 0 | 0 | 0 | 0 | model from the extracted ILFD and the schematics, 24 releases a corner |
-| vco_slope | at most 8 % | 7.5 % | 5.8 % | 7.0 % | schematic VCO with the extracted ILFD, vco bench |
-| ilfd_lock_range | at least 11 % | 14.16 % | 11.57 % | 15.46 % | extracted layout, ilfd bench |
-| ilfd_code_step | at most 5 % | 3.61 % | 3.43 % | 3.81 % | extracted layout, ilfd bench |
-| ilfd_tracking_pole | at least 23 MHz | 45.4 MHz | 37.0 MHz | 49.6 MHz | extracted layout, ilfd bench |
-| ilfd_free_running | 608 to 672 MHz at tt | 640.2 MHz | | | extracted layout, ilfd bench |
+| vco_slope | at most 8 % | 7.6 % | 5.9 % | 7.1 % | schematic VCO with the extracted ILFD, vco bench |
+| ilfd_lock_range | at least 11 % at zero sweep rate | 14.21 % | 11.41 % | 15.09 % | extracted layout, ilfd bench |
+| ilfd_code_step | at most 5 % | 3.56 % | 3.37 % | 3.83 % | extracted layout, ilfd bench |
+| ilfd_tracking_pole | at least 23 MHz | 45.6 MHz | 36.4 MHz | 46.1 MHz | extracted layout, ilfd bench |
+| ilfd_free_running | 608 to 672 MHz at tt | 642.7 MHz | | | extracted layout, ilfd bench |
 | ilfd_power | at most 2 mW at tt | 1.67 mW | | | extracted layout, ilfd bench |
-| ilfd_top_output | at most 1000 MHz | 775.0 MHz | 734.0 MHz | 816.2 MHz | extracted layout, ilfd bench |
+| ilfd_top_output | at most 1000 MHz | 777.2 MHz | 728.5 MHz | 820.2 MHz | extracted layout, ilfd bench |
 | div4_top | at least 1.3 | 4.72 | 3.64 | 5.87 | schematic, dividers bench |
 | divider_power | at most 500 uW at tt | 337.3 uW | | | schematic, dividers bench |
 
-Rows not yet met, and the parts of the specification not built yet, are listed with their reasons
-in `signoff/pending`, which CI prints. The charge gain at V_lo is out of reach with this pump after
-three recorded attempts.
+The rows not met are listed with their reasons in `signoff/pending`, which CI prints. The pump's
+charge gain at V_lo is out of reach with this pump after three recorded attempts, and the row
+carries those notes as its out-of-reach records. The other two entries are crossing corners,
+outside CI, where a block stops (the ILFD's reference, and the duty monitor's bench at ss_cold).
 
-The whole transistor loop at tt (`make lock` on commit 619d0eb, before the ILFD was drawn, so with
-its schematic) locked with a lock error of 0.95 ps and a static phase of -14.61 ps at 14.05 mW, with
-exactly 640 VCO cycles in the last 32 reference cycles. The model's response to the same 1 ns step
-stays within 5.69 % of the step of it. The run took 4943 CPU-s. It has not been run on the extracted
-ILFD.
+The whole transistor loop at tt (`make lock` on commit c4fc1a3, on the extracted ILFD and the
+other blocks' schematics) starts from its presets at 160 MHz, band 4, ILFD code 8 and icp_code 6,
+takes a 1 ns reference phase step and runs for 2 us. Over its last 32 reference cycles it holds a
+lock error of 0.81 ps at a static phase of -13.87 ps with exactly 640 VCO cycles, and draws
+14.09 mW. The model's response to the same reference edges stays within 12.34 % of the step of the
+transistor loop's, the largest difference at 47 ns, where the transistor loop has corrected less.
+The run took 2870 CPU-s. The loop bench's two-run form at tt in the CI run gives a lock error of
+1.70 ps and a static phase of 8.06 ps at 14.33 mW.
 
-The CI run took 76 minutes 57 seconds of wall time with four benches at a time on eight cores,
-and 199.9 CPU-minutes in all (user and system time of `.ci/run`, the four planted faults and the
-drawn ILFD's configuration included), at the 200 CPU-minutes allowed. The benches' own cpu_s in
-that run add up to 196.7 CPU-minutes: 152.6 for the synthesizer's rows, 29.0 for its faults and
-15.2 for the drawn ILFD's bench. The loop bench took 1095,
-1032 and 1251 CPU-s at tt, ss and ff, the model bench 658, 667 and 579 s, the vco bench 566, 429
-and 499 s, and the drawn ILFD's own bench 390, 247 and 274 s. The filter fault's three model runs
-took 1662 s of wall time after the rows.
+The CI run took 47 minutes 20 seconds of wall time with four benches at a time on eight cores,
+and 132.2 CPU-minutes in all (user and system time of `.ci/run`, the four planted faults and the
+drawn ILFD's configuration included), against the 200 CPU-minutes allowed and the aim of 30
+minutes. The benches' own cpu_s in that run add up to 130.0 CPU-minutes: 101.5 for the
+synthesizer's rows, 18.8 for its faults and 9.7 for the drawn ILFD's bench. The loop bench took
+599, 603 and 733 CPU-s at tt, ss and ff, the model bench 321, 510 and 332 s, the vco bench 349, 287
+and 298 s, the flow bench 424 s and the logic bench 67 s.
 
 Four faults are planted as patches on a copy of the project, each a slip that a designer could
 make, and CI checks that each is caught: R2's strip length a decimal place off in the loop filter
-(caught by phase_margin, 20.2 to 29.0 degrees on the patched copy at tt, ss and ff in the same CI run), a bias
-servo strip typed on the wrong tap (caught by icp_r2_ratio), the duty self-test's chopper starting
-in the wrong state (caught by the logic bench), and a via left out of the drawn ring's third stage
-(caught by LVS in `signoff/ilfd.toml`).
+(caught by phase_margin, 19.9 to 29.0 degrees on the patched copy over tt, ss and ff in the same CI
+run), a bias servo strip typed on the wrong tap (caught by icp_r2_ratio, 0.472 to 0.475), the duty
+self-test's chopper starting in the wrong state (caught by the logic bench, 1 failure), and a via
+left out of the drawn ring's third stage (caught by LVS in `signoff/ilfd.toml`).
 
 ## Tools
 
@@ -128,12 +130,13 @@ pytest, python-control and cocotb) is set up by make in `.venv`.
 | `make pex` | Extracts the drawn ILFD through `signoff extract` and merges its parallel fingers and long resistor chains into `build/pex/hogard_ilfd.spice`, the netlist that every bench simulates |
 | `make lock` | Runs the whole transistor loop at tt for 2 us from its presets with a 1 ns reference phase step, prints its figures with the model's agreement, and writes `doc/img/lock_transient.png` |
 | `make ctrl-picture` | Writes `doc/img/ctrl_layout.png` from the flow bench's routed hogard_ctrl, running the flow first if it has not run |
+| `make rows` | Writes `doc/rows.md`, the table of every row, from the figures of the last `make test` |
 | `make crossings` | Runs each block's shortest bench at the crossing corners and writes `doc/crossings.md` |
 | `make vco-settling` | Runs the VCO for 300 ns after start-up and after a control step at tt, ss and ff |
 
 `make test` and `make lock` are the two commands of a fresh machine, and both set up their own
-Python environment. `make lock` takes about 5000 CPU-s. The other two targets are sweeps outside
-CI whose results are recorded in `doc/crossings.md` and in the VCO's failure notes.
+Python environment. `make lock` takes about 2900 CPU-s. `make crossings` and `make vco-settling` are sweeps outside CI whose results are recorded in
+`doc/crossings.md` and in the VCO's failure notes.
 
 ## Benches
 

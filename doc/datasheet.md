@@ -108,7 +108,7 @@ The logic runs these steps after por_n rises, and again after a write of CTRL.st
 | Gain | Counts ILFD cycles over 640 reference cycles at V_lo' and at V_hi'. Their difference sets icp_code so that Icp Kvco R2 over the reference holds its target |
 | Acquire | Releases vctrl, closes the loop and waits for equal reference and feedback counts |
 
-A cold start from por_n to lock takes 29.7 to 32.5 us over 156, 160 and 164 MHz and 8 initial feedback phases at each, at tt, ss and ff (the logic's RTL around the loop model with each corner's parameters, measured on the extracted ILFD and the other blocks' schematics, model bench in the CI run of commit 7b278bc on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
+A cold start from por_n to lock takes at most 31.26, 31.67 and 32.49 us at tt, ss and ff over 156, 160 and 164 MHz and 8 initial feedback phases at each (the logic's RTL around the loop model with each corner's parameters, measured on the extracted ILFD and the other blocks' schematics, model bench in the CI run of commit c4fc1a3 on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
 forced to V_mid and the pump off, so the loop is never left at a rail. While the loop is closed
 the pump stops pumping up above V_hi' and down below V_lo', so vctrl can't run to a rail where the
 ILFD has slipped.
@@ -156,40 +156,63 @@ to 1.2 ns from clk_fb, so that they reach their sampler within one ILFD cycle. T
 are launched by clk_half and settle within half its period at the block pins. lock and irq are
 bounded to 5 ns and must be synchronised by your host logic.
 
-FLOW_TABLE
+The figures come from the flow bench in the CI run of commit c4fc1a3 on this machine (routed
+layout, with the flow's own extracted wires).
 
-![Routed hogard_ctrl, written by flow/picture.py](img/ctrl_layout.png)
+| Figure | Value |
+|---|---|
+| Cells, without tap and fill cells | 4006, of which 765 registers, 7 clock gates and 133 clock buffers |
+| Cell area | 40410 um2 |
+| Block area | 118825 um2 (344.7 um square), 36.4 % used |
+| Violations after routing (routing DRC, antenna nets and pins) | 0 |
+| Worst setup slack, slow and fast library, 5 % derate | 0.0108 ns and 0.846 ns |
+| Worst hold slack, slow and fast library, 5 % derate | 0.2857 ns and 0.0937 ns |
+| Power at tt, every clock running (calibration) | 5.38 mW |
+| Power at tt in lock, estimate | 1.48 mW |
+| Flow CPU time | 424 CPU-s on two cores |
+
+The worst setup path at the slow library runs from a bit of the clk_fb Gray count to the first
+stage of its synchroniser in the ILFD cycle sampler, which the constraints hold to 1.2 ns. The power is OpenROAD's report_power with every clock at its rate and
+the data inputs at the tool's default activity. In lock, clk_mon is stopped and the sequencer's
+clocks are gated, and their registers and clock buffers are taken off the total.
+
+![Routed hogard_ctrl from the CI run of commit c4fc1a3, written by flow/picture.py](img/ctrl_layout.png)
 
 ## Electrical characteristics
 
-All figures in this table come from the CI run of commit 7b278bc on this machine, in which every
+All figures in this table come from the CI run of commit c4fc1a3 on this machine, in which every
 bench that simulates the ILFD ran its extracted layout with the other blocks as schematics. Limits
-are the specification's.
+are the specification's unless marked as the project's. [rows.md](rows.md) gives every row of sign-off with
+its least and greatest figure at each corner.
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest frequency reached | band 0 at V_lo | 2962.1 MHz | 2837.2 MHz | 3076.2 MHz | at most 3120 MHz |
-| Highest frequency reached | band 7 at V_hi | 3455.1 MHz | 3314.3 MHz | 3581.4 MHz | at least 3280 MHz |
-| Band span | each of 8 bands, V_lo to V_hi | 115.1 to 116.4 MHz | 95.2 to 98.1 MHz | 131.3 to 134.0 MHz | 80 to 150 MHz |
-| VCO gain | average over V_lo to V_hi, each band | 145.3 to 147.0 MHz/V | 126.6 to 130.4 MHz/V | 157.9 to 161.1 MHz/V | |
-| Local slope against its average | 0.088 vdd steps | 7.5 % | 5.8 % | 7.0 % | at most 8 % (project) |
-| VCO control node | over the bands | 587 to 765 fF | 599 to 790 fF | 578 to 743 fF | |
-| Tank swing | over the bands | 404 to 507 mV | 308 to 422 mV | 420 to 514 mV | |
-| ILFD lock margin below and above each band | calibrated code, weakest swing, extracted ILFD | 140.7 MHz or more | 119.3 MHz or more | 136.0 MHz or more | at least 20 MHz |
-| Reference spur | PFD and pump in lock | -66.9 dBc | -66.2 dBc | -67.9 dBc | at most -40 dBc |
+| Lowest frequency reached | band 0 at V_lo | 2964.7 MHz | 2839.8 MHz | 3078.8 MHz | at most 3120 MHz |
+| Highest frequency reached | band 7 at V_hi | 3459.0 MHz | 3318.2 MHz | 3585.7 MHz | at least 3280 MHz |
+| Band span | each of 8 bands, V_lo to V_hi | 115.4 to 116.6 MHz | 95.5 to 98.3 MHz | 132.2 to 133.8 MHz | 80 to 150 MHz |
+| Band overlap | adjacent bands, share of the wider span | 0.464 or more | 0.351 or more | 0.536 or more | at least 0.333 |
+| VCO gain | average over V_lo to V_hi, each band | 145.7 to 147.2 MHz/V | 126.9 to 130.7 MHz/V | 158.9 to 160.9 MHz/V | |
+| Local slope against its average | 0.088 vdd steps | 7.6 % | 5.9 % | 7.1 % | at most 8 % (project) |
+| Tank swing | over the bands, at V_lo | 405 to 508 mV | 309 to 424 mV | 421 to 515 mV | |
+| ILFD lock margin below and above each band | calibrated code, weakest swing, extracted ILFD | 155.7 MHz or more | 133.1 MHz or more | 153.1 MHz or more | at least 20 MHz |
+| Divide-by-32 margin | above the top of band 7 | 74.4 % | 38.5 % | 131.5 % | at least 10 % |
+| Reference spur | PFD and pump in lock | -66.9 dBc | -66.2 dBc | -67.9 dBc | at most -40 dBc (stretch -45 dBc) |
 | Static phase offset | V_lo, V_mid and V_hi | -10.3 to -7.7 ps | -18.2 to -15.6 ps | -6.6 to -6.0 ps | -32 to 32 ps (project) |
-| Pump charge gain against its DC current | V_lo, V_mid and V_hi, icp_code 4 | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | -3 to 3 % (project), not met |
+| Pump charge gain against its DC current | V_lo, V_mid and V_hi, icp_code 4 | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | -3 to 3 % (project), out of reach |
 | vctrl step after a lost reference | from lock at V_hi | 43.5 mV | 73.7 mV | 44.5 mV | at most 100 mV (project) |
 | Forced vctrl settling | V_hi' to V_lo' and V_lo' to V_mid | 100.0 ns | 87.7 ns | 64.1 ns | at most 390 ns (project) |
 | Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | 45 to 55 % |
 | Duty monitor error | 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | -1 to 1 % |
-| Power, closed loop | monitors idle | 14.43 mW | 13.69 mW | 15.25 mW | at most 40 mW at tt |
+| Power, closed loop | monitors idle | 14.33 mW | 13.91 mW | 15.26 mW | at most 40 mW at tt |
+| Logic power | routed, in lock, estimate | 1.48 mW | | | |
 
-The power comes from the transistor run of the loop bench, in lock, with the monitors idle. Block
+The power comes from the transistor run of the loop bench, in lock, with the monitors idle, and
+leaves out hogard_ctrl, whose figure comes from the flow bench (see Logic implementation). Block
 power at tt from the block benches of the same run is 5.98 mW for the VCO, 3.92 mW for the buffer,
 1.97 mW for the pump, 1.67 mW for the ILFD (extracted layout), 0.34 mW for the divide-by-4,
 reference divider and divide-by-32 together, 0.22 mW for the PFD and 0.13 mW for the bias
-(schematic). The PFD is over the plan's 0.2 mW, which the pending list records.
+(schematic). The VCO's control node measured 587 to 765 fF at tt, 599 to 790 fF at ss and 578 to
+743 fF at ff over the bands in the CI run of commit 7b278bc, which had the same VCO.
 
 ## Loop dynamics
 
@@ -203,26 +226,29 @@ bands, references and corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every lock point that calibration reaches | 2.88 to 3.68 MHz | 3.16 to 3.48 MHz | 3.04 to 3.57 MHz | 2.5 to 6 MHz |
-| Phase margin with the sampling delay | 66.6 to 73.5 deg | 65.6 to 69.8 deg | 68.1 to 73.2 deg | at least 50 deg |
+| Bandwidth, every lock point that calibration reaches | 3.14 to 3.70 MHz | 3.09 to 3.62 MHz | 3.01 to 3.64 MHz | 2.5 to 6 MHz |
+| Phase margin with the sampling delay | 66.0 to 72.6 deg | 65.1 to 71.7 deg | 68.0 to 72.4 deg | at least 50 deg |
 | Lock time, cold start with calibration | 31.26 us | 31.67 us | 32.49 us | at most 50 us |
-| Slowest acquisition from V_mid, 24 releases | 2.15 us | 2.66 us | 1.67 us | |
-| Model against the settling run after a 1 ns step | 5.17 % | 4.56 % | 2.19 % | at most 20 % |
-| Lock error, settling run, last 32 cycles | 2.33 ps | 1.37 ps | 1.49 ps | at most 10 ps |
-| Static phase, settling run | 2.06 ps | -25.08 ps | -7.99 ps | |
+| Slowest acquisition from V_mid, 24 releases | 2.16 us | 2.52 us | 1.68 us | |
+| Model against the settling run after a 1 ns step | 3.79 % | 3.96 % | 5.74 % | at most 20 % |
+| Lock error, settling run, last 32 cycles | 1.70 ps | 2.25 ps | 4.81 ps | at most 10 ps |
+| Static phase, settling run | 8.06 ps | -30.75 ps | -5.67 ps | |
 
 The figures come from the model bench (model) and the loop bench (settling run against the model,
-extracted ILFD and schematics) in the CI run of commit 7b278bc on this machine. The loop bench runs
-at the lock point where the model predicts the least margin (160 MHz, band 4, icp_code 7 at tt,
-156 MHz, band 5, icp_code 10 at ss and 156 MHz, band 0, icp_code 3 at ff). Its transistor check
-from lock corrects a 1 ns lead by 841.7, 762.3 and 791.3 ps over 10 reference cycles at tt, ss and
-ff, against 866.4, 826.8 and 846.7 ps that the model predicts and -44.2, -52.1 and -84.5 ps of
-drift in the same window with the loop open, and makes exactly 200 VCO cycles in each.
+extracted ILFD and schematics) in the CI run of commit c4fc1a3 on this machine. The model reads
+each band's tuning law at seven control levels, each from its own operating point with the ILFD
+code that the band keeps. The loop bench runs at the lock point where the model predicts the least
+margin (160 MHz, band 4, icp_code 6 at tt, 164 MHz, band 7, icp_code 11 at ss and 156 MHz, band 0,
+icp_code 3 at ff). Its transistor check from lock finds the open-loop VCO at 3199.68, 3279.87 and
+3119.54 MHz against presets of 3200, 3280 and 3120 MHz, corrects a 1 ns lead by 827.1, 760.3 and
+810.6 ps over 10 reference cycles at tt, ss and ff, against 860.3, 791.5 and 812.1 ps that the
+model predicts and 5.6, 1.9 and 8.6 ps of drift in the same window with the loop open, and makes
+exactly 200 VCO cycles in each.
 
 ## Jitter
 
-Integrated jitter from 10 kHz to 80 MHz at ss is 1.330 ps, against the limit of 1.5 ps and the
-stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit 7b278bc on this
+Integrated jitter from 10 kHz to 80 MHz at ss is 1.314 ps, against the limit of 1.5 ps. It misses
+the stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit c4fc1a3 on this
 machine, with the ILFD's extracted layout and the other blocks' schematics): the VCO's noise from
 .noise at its bias points through the cycle, weighted by the impulse sensitivity function from
 small charge kicks in one transient of the settled VCO, and the pump, PFD, ILFD, reference path,
@@ -230,38 +256,38 @@ filter and bias as further sources, each shaped by its transfer function through
 
 | Source | Jitter at ss |
 |---|---|
-| Pump | 1.229 ps |
-| Bias | 0.343 ps |
-| VCO | 0.327 ps |
-| Dividers and PFD | 0.162 ps |
-| Filter | 0.074 ps |
-| ILFD | 0.058 ps |
+| Pump | 1.204 ps |
+| Bias | 0.341 ps |
+| VCO | 0.332 ps |
+| Dividers and PFD | 0.204 ps |
+| Filter | 0.072 ps |
+| ILFD | 0.057 ps |
 | Buffer | 0.026 ps |
-| Reference path (for information) | 0.072 ps |
+| Reference path (for information) | 0.071 ps |
 
 The pump's sinks and source make most of it. The plan's 0.6 ps for the pump and bias is out of
 reach with this pump, because the sinks and source have no headroom for degeneration at the ends of
 the control window.
 
-![Phase noise by source at ss, an estimate](img/phase_noise_ss.png)
+![Phase noise by source at ss, an estimate from the model bench in the CI run of commit c4fc1a3](img/phase_noise_ss.png)
 
 ## Lock transient
 
-The whole synthesizer on transistors at tt (`make lock` on commit 619d0eb, before the ILFD was
-drawn, so with the ILFD's schematic and the other blocks' netlists of this release) starts in lock
-at 160 MHz, band 4, ILFD code 8 and icp_code 7, takes a 1 ns reference phase step 21 ns later, and
-runs for 2 us. Over its last 32 reference cycles the feedback edges stay within 0.95 ps of each
-other at a static phase of -14.61 ps, with exactly 640 VCO cycles, and the synthesizer draws
-14.05 mW. The model's response to the same reference edges stays within 5.69 % of the step of the
-transistor loop's (largest at 215 ns). It has not been run on the extracted ILFD. The two-run form
-of the loop bench, which CI runs at every corner on the extracted ILFD, gives the figures in the
-table under Loop dynamics.
+The whole synthesizer on transistors at tt (`make lock` on commit c4fc1a3, with the ILFD's
+extracted layout and the other blocks' schematics) starts in lock at 160 MHz, band 4, ILFD code 8
+and icp_code 6, takes a 1 ns reference phase step, and runs for 2 us. Over its last 32 reference
+cycles the feedback edges stay within 0.81 ps of each other at a static phase of -13.87 ps, with
+exactly 640 VCO cycles, and the synthesizer draws 14.09 mW. The model's response to the same
+reference edges stays within 12.34 % of the step of the transistor loop's, the largest difference
+at 47 ns, where the transistor loop has corrected less. The run took 2870 CPU-s. The two-run form
+of the loop bench, which CI runs at every corner, gives the figures in the table under Loop
+dynamics.
 
-![Whole transistor loop after a 1 ns phase step at tt](img/lock_transient.png)
+![Whole transistor loop after a 1 ns phase step at tt, make lock on commit c4fc1a3](img/lock_transient.png)
 
 ## Tuning curves
 
-![Tuning curves at tt](img/vco_tuning_tt.png)
+![Tuning curves at tt, vco bench in the CI run of commit c4fc1a3, schematic VCO with the extracted ILFD](img/vco_tuning_tt.png)
 
 ## Drawn ILFD
 
@@ -281,29 +307,29 @@ at the bottom edge.
 ![Drawn ILFD, written by layout/hogard_ilfd.py](img/ilfd_layout.png)
 
 The cell is 91.1 by 308.4 um, and its area is 28105 um2 (hogard_ilfd.area_um2 in the CI run of
-commit 7b278bc, extracted layout). It has no DRC error in the kit's KLayout deck or in Magic's full
+commit c4fc1a3, extracted layout). It has no DRC error in the kit's KLayout deck or in Magic's full
 rules, and LVS matches its schematic. Antenna rules are not run. In its own sign-off configuration
 (`signoff/ilfd.toml`, verdict SIGNOFF PASS in that run) the bench injects the extracted ILFD from
 the tuned bands of the schematic VCO at the same corner, and the smallest lock margin beyond a band
-end at the calibrated code is 140.7, 119.3 and 136.0 MHz at tt, ss and ff, against at least 20 MHz.
+end at the calibrated code is 155.7, 133.1 and 153.1 MHz at tt, ss and ff, against at least 20 MHz.
 
-Magic puts 8.8 to 10.1 fF of wiring on each ring node and 11.3 fF on the tail, and the drawn ring
-runs at 0.85 of its schematic's speed. The bias DAC is sized on the extracted netlist, 53 diode
-units of 9.06 uA, so that code 8 runs at 640 MHz at tt. The table sets the schematic and the
-extracted layout of the same netlist side by side, from the ilfd bench with a 20 uA reference
-(development runs fin_ilfd_s_tt, fin_ilfd_x_tt, fin_ilfd_s_ss, fin_ilfd_x_ss and fin_ilfd_x_ff3).
-The calibration codes are those that the vco bench chose on the extracted ILFD at that corner
-(development runs fin_vco_tt, fin_vco_ss and fin_vco_ff). At ff the schematic's map did not settle
-within the bench's two windows (3.6 MHz apart, run fin_ilfd_s_ff3), so it has no column.
+Magic puts 8.8 to 10.1 fF of wiring on each ring node and 9.5 fF on the tail, and the drawn ring
+runs at about 0.85 of its schematic's speed. The bias DAC is sized on the extracted netlist, 53
+diode units of 9.06 uA, so that code 8 runs near 640 MHz at tt. The injector is 18 um in two
+fingers, so that a single drain strip loads the tail. The table gives the ILFD's own figures from
+the ilfd bench with a 20 uA reference in the CI run of commit c4fc1a3, and the calibration codes
+that the vco bench chose in the same run. The input capacitance comes from development runs
+ilfd4_inj18buf_tt, _ss and _ff of the same drawing.
 
-| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff extracted |
-|---|---|---|---|---|---|
-| Free-running at code 0, 8 and 15 (MHz) | 907.3, 750.0, 603.7 | 774.9, 640.2, 515.3 | 852.3, 711.5, 577.4 | 734.0, 612.3, 496.8 | 816.2, 667.3, 532.4 |
-| Free-running at the calibration codes (MHz) | 790.1 to 708.6 (codes 6 to 10) | 674.6 to 605.1 (codes 6 to 10) | 729.8 to 693.6 (codes 7 to 9) | 628.3 to 596.6 (codes 7 to 9) | 667.3 to 629.1 (codes 8 to 10) |
-| Lock range at 0.35 V, code nearest 3.2 GHz | 14.59 % | 14.16 % | 12.05 % | 11.57 % | 15.46 % |
-| Tracking pole at 3.2 GHz and 0.35 V | 46.6 MHz | 45.4 MHz | 38.0 MHz | 37.0 MHz | 49.6 MHz |
-| Input capacitance at inj | 28.9 fF | 41.9 fF | 30.4 fF | 43.9 fF | 40.8 fF |
-| Power, locked, with the divide-by-4 | 1.65 mW | 1.67 mW | 1.52 mW | 1.53 mW | 1.82 mW |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Free-running at code 0, 8 and 15 (MHz) | 777.2, 642.7, 517.7 | 728.5, 611.3, 497.9 | 820.2, 670.9, 535.0 |
+| Calibration codes and their free-running frequency (MHz) | codes 7 to 10, 660.7 to 608.3 | codes 7 to 9, 649.1 to 617.0 | codes 8 to 10, 664.5 to 626.4 |
+| Largest step between codes | 3.56 % | 3.37 % | 3.83 % |
+| Lock range at 0.35 V, code nearest 3.2 GHz, zero sweep rate | 14.21 % | 11.41 % | 15.09 % |
+| Tracking pole at 3.2 GHz and 0.35 V | 45.6 MHz | 36.4 MHz | 46.1 MHz |
+| Input capacitance at inj | 33.1 fF | 34.2 fF | 32.2 fF |
+| Power, locked, with the divide-by-4 | 1.67 mW | 1.53 mW | 1.81 mW |
 
 ## What is estimated
 
