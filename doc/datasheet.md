@@ -161,7 +161,7 @@ layout, with the flow's own extracted wires).
 
 | Figure | Value |
 |---|---|
-| Cells, without tap and fill cells | 4006, of which 765 registers, 7 clock gates and 133 clock buffers |
+| Cells, without tap and fill cells | 4006 (765 registers, 7 clock gates and 133 clock buffers in development run run7 of the same flow, which gave the same count) |
 | Cell area | 40410 um2 |
 | Block area | 118825 um2 (344.7 um square), 36.4 % used |
 | Violations after routing (routing DRC, antenna nets and pins) | 0 |
@@ -172,8 +172,9 @@ layout, with the flow's own extracted wires).
 | Flow CPU time | 424 CPU-s on two cores |
 
 The worst setup path at the slow library runs from a bit of the clk_fb Gray count to the first
-stage of its synchroniser in the ILFD cycle sampler, which the constraints hold to 1.2 ns. The power is OpenROAD's report_power with every clock at its rate and
-the data inputs at the tool's default activity. In lock, clk_mon is stopped and the sequencer's
+stage of its synchroniser in the ILFD cycle sampler, which the constraints hold to 1.2 ns. The
+power is OpenROAD's report_power with every clock at its rate and the data inputs at the tool's
+default activity. In lock, clk_mon is stopped and the sequencer's
 clocks are gated, and their registers and clock buffers are taken off the total.
 
 ![Routed hogard_ctrl from the CI run of commit c4fc1a3, written by flow/picture.py](img/ctrl_layout.png)
