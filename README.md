@@ -102,7 +102,10 @@ drawn ILFD's configuration included), against the 200 CPU-minutes allowed and th
 minutes. The benches' own cpu_s in that run add up to 130.0 CPU-minutes: 101.5 for the
 synthesizer's rows, 18.8 for its faults and 9.7 for the drawn ILFD's bench. The loop bench took
 599, 603 and 733 CPU-s at tt, ss and ff, the model bench 321, 510 and 332 s, the vco bench 349, 287
-and 298 s, the flow bench 424 s and the logic bench 67 s.
+and 298 s, the flow bench 424 s and the logic bench 67 s. A second CI run, on commit 0718c7b, whose
+changes since c4fc1a3 are the rows table's generator, the charge gain's out-of-reach records and
+the documents, printed every figure again unchanged, in 47 minutes 54 seconds and 131.8 CPU-minutes, with the same
+verdicts.
 
 Four faults are planted as patches on a copy of the project, each a slip that a designer could
 make, and CI checks that each is caught: R2's strip length a decimal place off in the loop filter
