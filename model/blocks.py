@@ -127,28 +127,29 @@ rusage time
 .end
 """
 
-# Each level runs from its own operating point, with vcp held behind the real filter. The tank rests
-# at 0 V there, so a 20 mA kick of 100 ps starts it near its full swing. A reset goes before every
-# level, because a second tran in one control block starts from a corrupt state, and the analysis
-# time is printed before each reset, which restarts ngspice's clock.
-LEVELS = """\
-* hogard_vco tuning law from each level's own operating point, band {band}
+# The oscillator with its loads and vcp held behind the real filter, from its own operating point
+OWN_POINT = """\
+* hogard_vco {title}, band {band}
 {includes}
 {options}
 
 {tank}
-vbase vcp 0 dc {first:.4f}
+vbase vcp 0 dc {level:.4f}
 xfilter vcp vctrl 0 hogard_filter
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{levels}
+{analysis}
 rusage time
 .endc
 .end
 """
+
+# Each level runs from its own operating point. The tank rests at 0 V there, so a 20 mA kick of
+# 100 ps starts it near its full swing. A reset goes before every level, because a second tran in
+# one control block starts from a corrupt state, and the analysis time is printed before each
+# reset, which restarts ngspice's clock.
+LEVELS = "set wr_singlescale\nset wr_vecnames\n{levels}"
 
 LEVEL = """\
 rusage time
@@ -161,23 +162,7 @@ destroy all
 
 # The oscillator's operating point with its loads at one control level, whose node voltages seed
 # the whole synthesizer's.
-VCO_NODES = """\
-* hogard_vco operating point with its loads, band {band}
-{includes}
-{options}
-
-{tank}
-vbase vcp 0 dc {level:.4f}
-xfilter vcp vctrl 0 hogard_filter
-
-.control
-set num_threads=1
-op
-wrnodev nodes.txt
-rusage time
-.endc
-.end
-"""
+VCO_NODES = "op\nwrnodev nodes.txt"
 
 # The control node's small-signal capacitance at each level, from the oscillator's operating point
 # with the tank at its 0 V DC level, where the loads across the tank play no part.
@@ -235,21 +220,25 @@ def tuning_schedule(levels, hold, start, ramp=1e-9):
     return ends, " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
 
 
+def tank_deck(vdd, corner, band, ilfd_code, kick):
+    """The tank with its band and ILFD codes set and the given start-up kick."""
+    return TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
+                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=kick)
+
+
 def tuning_deck(band, vdd, corner, includes, levels, hold, start, ilfd_code, name):
     ends, steps = tuning_schedule(levels, hold, start)
-    tank = TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
-                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=STEPPED_KICK)
+    tank = tank_deck(vdd, corner, band, ilfd_code, STEPPED_KICK)
     return TUNING.format(band=band, includes=includes, options=OPTIONS, tank=tank, first=levels[0], steps=steps,
                          step=VCO_STEP, stop=ends[-1], name=name), ends
 
 
 def level_deck(band, vdd, corner, includes, levels, run, ilfd_code, name):
-    tank = TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
-                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=LEVEL_KICK)
     steps = "".join(LEVEL.format(level=level, step=VCO_STEP, stop=run, name=name, index=index)
                     for index, level in levels.items())
-    return LEVELS.format(band=band, includes=includes, options=OPTIONS, tank=tank, first=next(iter(levels.values())),
-                         levels=steps)
+    return OWN_POINT.format(title="tuning law from each level's own operating point", band=band, includes=includes,
+                            options=OPTIONS, tank=tank_deck(vdd, corner, band, ilfd_code, LEVEL_KICK),
+                            level=next(iter(levels.values())), analysis=LEVELS.format(levels=steps))
 
 
 def control_deck(vdd, corner, includes, bands, levels):
@@ -345,11 +334,10 @@ def level_law(folder, includes, vdd, corner, band, runs, window, gap, ilfd_code=
 def vco_nodes(folder, includes, vdd, corner, band, level, ilfd_code=TUNING_CODE):
     """Node voltages inside the oscillator at its operating point with vcp at level (V), as
     {node: volts} with the instance name left off."""
-    tank = TANK.format(vdd=vdd, band=band, band_sources=code_sources("band", band, 3, vdd), coil=coil(corner),
-                       ilfd_sources=code_sources("ilfd", ilfd_code, 4, vdd), kick=LEVEL_KICK)
     name = f"vco_nodes_band{band}"
-    ngspice.run(VCO_NODES.format(band=band, includes=includes, options=OPTIONS, tank=tank, level=level),
-                folder / name, name)
+    deck = OWN_POINT.format(title="operating point with its loads", band=band, includes=includes, options=OPTIONS,
+                            tank=tank_deck(vdd, corner, band, ilfd_code, LEVEL_KICK), level=level, analysis=VCO_NODES)
+    ngspice.run(deck, folder / name, name)
     path = folder / name / "nodes.txt"
     found = {}
     for line in (path.read_text() if path.is_file() else "").splitlines():
