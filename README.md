@@ -188,7 +188,7 @@ time-domain loop model, through every case of the specification, and prints `fai
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `hogard_pll.spice` that wires them |
-| `layout/` | The ILFD's layout script and the configuration that `make pex` extracts it with |
+| `layout/` | The ILFD's layout script, the picture code in the kit's colours that the flow's picture shares, and the configuration that `make pex` extracts it with |
 | `rtl/` | hogard_ctrl, one module a file, and the generated pump-code rule |
 | `flow/` | The flow bench, its ORFS configuration and constraints, and the routed picture's script |
 | `model/` | The loop model: parameters, tuning law, sampled gain, time-domain loop, calibration, acquisition, block measurements and the jitter estimate |
