@@ -105,7 +105,10 @@ synthesizer's rows, 18.8 for its faults and 9.7 for the drawn ILFD's bench. The 
 and 298 s, the flow bench 424 s and the logic bench 67 s. A second CI run, on commit 0718c7b, whose
 changes since c4fc1a3 are the rows table's generator, the charge gain's out-of-reach records and
 the documents, printed every figure again unchanged, in 47 minutes 54 seconds and 131.8 CPU-minutes, with the same
-verdicts.
+verdicts. The last CI run, on commit 50784b1 (the VCO decks and the layout pictures
+built from shared code, with the decks and pictures unchanged byte for byte), ran as CI does, with
+the shared documents beside a clean clone. It printed every figure unchanged in 44 minutes 8
+seconds and 121.9 CPU-minutes, of which the benches' cpu_s make 119.9, with the same verdicts.
 
 Four faults are planted as patches on a copy of the project, each a slip that a designer could
 make, and CI checks that each is caught: R2's strip length a decimal place off in the loop filter
