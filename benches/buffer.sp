@@ -1,16 +1,18 @@
 HOGARD output buffer duty into 30 fF
 .include spice/hogard_buffer.spice
 
-.param amp=0.35
+.param amp=0.25
 .param fvco=3.2G
 
 * supply
 Vbuf vdd 0 {vdd}
 
 * tank drive
-* The VCO is not in this bench yet. A differential sinusoid through 100 Ohm per node, about the
-* tank impedance, stands in for coil_p and coil_n. 0.35 V peak is the smallest tank swing at ss,
-* which gives the slowest zero crossing and so the widest duty spread.
+* A differential sinusoid through 100 Ohm per node, about the tank impedance, stands in for coil_p
+* and coil_n. The drive is 0.25 V peak, because a small swing gives the slowest zero crossing and so
+* the widest duty spread. The HOGARD datasheet (Electrical characteristics) gives 309 mV at V_lo at ss
+* without mismatch, and mismatch of the bias and the VCO moves the swing by a further -50 to +30 mV
+* at slow transistors, 1.71 V and -40 C.
 Vtank_p drive_p 0 sin(0 {amp} {fvco})
 Vtank_n drive_n 0 sin(0 {-amp} {fvco})
 Rtank_p drive_p tank_p 100

@@ -22,9 +22,9 @@ BAND = {"tt": 4, "ss": 6, "ff": 1, "ss_cold": 4, "ff_hot_low": 3, "ss_passive_lo
 # Bench-only offset currents into each buffer's gate_p, drawn from its gate_n, in uA.
 # They shift the two self-biased gates apart and so move the pin duty to 45, 50 and 55 %.
 OFFSET_UA = {
-    "tt": {45: -5.4, 50: 0.6, 55: 6.6},
-    "ss": {45: -3.46, 50: 0.0, 55: 3.52},
-    "ff": {45: -6.54, 50: 1.13, 55: 8.7},
+    "tt": {45: -7.48, 50: -0.83, 55: 5.78},
+    "ss": {45: -5.36, 50: -0.78, 55: 3.87},
+    "ff": {45: -9.02, 50: -1.01, 55: 6.95},
     "ss_cold": {45: -0.91, 50: 0.52, 55: 1.86},
     "ff_hot_low": {45: -7.29, 50: -0.41, 55: 6.37},
     "ss_passive_low": {45: -6.09, 50: -0.01, 55: 6.11},

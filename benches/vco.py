@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from hogard import chirp, corners, measure, ngspice, oscillator
+from hogard import chirp, corners, duty, measure, ngspice, oscillator
+from model import calibration
 
 BANDS = range(8)
 WINDOW = (0.25, 0.69)
@@ -90,6 +91,21 @@ STEP_LEVELS = (WINDOW[0], V_MID)
 STEP_AT = 40e-9
 STEP_RUN = 200e-9
 R3 = "sky130_fd_pr__res_high_po w=1 l=4.98"
+
+# Clock duty from the tank (argument duty): the buffer runs from the tank at the lock point of a
+# 156 MHz reference, on the band that the calibration keeps, with the idle duty monitor on its pin.
+# The lock point is searched on each run, so that every mismatch sample locks where its own loop would.
+# The tank swings least at the bottom of the output range, which is why the row runs there. The long
+# run settles a few MHz from the search's 10.6 ns reading as the swing settles.
+DUTY_TARGET_MHZ = 3120.0
+DUTY_LOCK_MHZ = 2.0
+DUTY_HOLD_MHZ = 10.0
+DUTY_STEP = 0.05
+DUTY_SEARCH_POINTS = 6
+DUTY_RUN = 40e-9
+DUTY_READ = (24e-9, 40e-9)
+DUTY_TOLERANCE = 0.002
+CLAMP = (0.13, 0.81)
 
 # The neighbours of the tank, wired as in the synthesizer top level, with its wire estimates.
 # The idle duty monitor is its measured 0.9 fF pin load, rounded up, rather than the cell.
@@ -264,6 +280,12 @@ wrdata {name}.txt v(coil_p) v(coil_n) {probe}
 .endc
 .end
 """
+
+
+# The idle duty monitor in place of its measured pin load
+IDLE_MONITOR = """\
+xdcm vdd 0 0 clk_out 0 0 0 0 0 0 0 0 dcm_out hogard_dcm
+cdcm_out dcm_out 0 10f $ logic input, estimated"""
 
 
 def code_levels(code, count, vdd):
@@ -674,6 +696,109 @@ def settling(folder, includes, vdd, q):
     print(f"start_offset_mhz = {other - own:.2f}")
 
 
+def tuning_point(folder, includes, vdd, q, band, vctrl, name):
+    """Frequency in MHz, swing and power at one control level, run longer while unsettled.
+
+    It starts with the first of the longer runs, because at the least bias current the short run
+    has not settled."""
+    last = None
+    for count, run in enumerate(LONGER_RUNS):
+        label = f"{name}_{count}"
+        point = BAND_POINT.format(vctrl=vctrl, step=STEP, stop=run, start=run - 2 * READ, name=label, index=0)
+        deck = BAND_DECK.format(band=band, includes=includes, options=OPTIONS, tank=tank(band, vdd, q, vctrl),
+                                neighbours=neighbours(vdd), control_node="", points=point)
+        ngspice.run(deck, folder, label)
+        try:
+            return measure_point(folder / f"{label}_0.txt", vdd, run)
+        except oscillator.NotSettled as error:
+            print(f"band {band} at {vctrl:.4f} V not settled ({error})", flush=True)
+            last = error
+    raise last
+
+
+def lock_point(folder, includes, vdd, q, target):
+    """Band that the calibration keeps for target (MHz), and the control level at which the tank runs there."""
+
+    # search the band at V_mid as the calibration does
+    middle = {}
+
+    def at_middle(band):
+        if band not in middle:
+            middle[band] = tuning_point(folder, includes, vdd, q, band, V_MID * vdd, f"middle{band}")[0]
+            print(f"band {band}: {middle[band]:.1f} MHz at V_mid", flush=True)
+        return middle[band]
+
+    band = calibration.kept_band(at_middle, target, BANDS)
+
+    # step the control level by the secant of the last two points
+    low, high = CLAMP[0] * vdd, CLAMP[1] * vdd
+    levels, found = [V_MID * vdd], [middle[band]]
+    for index in range(DUTY_SEARCH_POINTS):
+        if abs(found[-1] - target) <= DUTY_LOCK_MHZ:
+            return band, levels[-1], found[-1]
+        if len(levels) == 1:
+            level = levels[0] + np.sign(target - found[0]) * DUTY_STEP * vdd
+        else:
+            slope = (found[-1] - found[-2]) / (levels[-1] - levels[-2])
+            if not slope > 0:
+                raise ngspice.SimulationError(f"band {band}: the frequency does not rise with the control "
+                                              f"between {levels[-2]:.4f} and {levels[-1]:.4f} V")
+            level = levels[-1] + (target - found[-1]) / slope
+        level = min(max(level, low), high)
+        if level == levels[-1]:
+            raise ngspice.SimulationError(f"band {band} does not reach {target:.1f} MHz within the control's "
+                                          f"clamps, {found[-1]:.1f} MHz at {level:.4f} V")
+        levels.append(level)
+        found.append(tuning_point(folder, includes, vdd, q, band, level, f"search{index}")[0])
+        print(f"band {band}: {found[-1]:.1f} MHz at {level:.4f} V", flush=True)
+    if abs(found[-1] - target) <= DUTY_LOCK_MHZ:
+        return band, levels[-1], found[-1]
+    raise ngspice.SimulationError(f"band {band}: no control level within {DUTY_LOCK_MHZ:g} MHz of {target:.1f} MHz "
+                                  f"after {DUTY_SEARCH_POINTS} points, last {found[-1]:.1f} MHz")
+
+
+def duty_rows(folder, includes, vdd, q):
+    band, vctrl, _ = lock_point(folder, includes, vdd, q, DUTY_TARGET_MHZ)
+    print(f"lock point: band {band}, vctrl {vctrl:.4f} V", flush=True)
+
+    # run the buffer from the tank into its pin and the idle duty monitor
+    held = "cmonitor clk_out 0 1f $ idle duty monitor, measured 0.9 fF"
+    circuit = tank(band, vdd, q, vctrl)
+    if held not in circuit:
+        raise ngspice.SimulationError("the tank deck has no duty monitor load to replace")
+    circuit = circuit.replace(held, IDLE_MONITOR)
+    deck = SETTLING_DECK.format(title=f"driving hogard_buffer, band {band}", includes=includes, options=OPTIONS,
+                                tank=circuit, neighbours=neighbours(vdd), step=STEP, stop=whole_steps(DUTY_RUN, STEP),
+                                name="duty", probe="v(clk_out)")
+    ngspice.run(deck, folder, "duty")
+    wave = ngspice.read_table(folder / "duty.txt")
+    time, positive, negative = wave["time"], wave["v(coil_p)"], wave["v(coil_n)"]
+
+    # read the tank and the pin over two late windows that must agree
+    start, stop = DUTY_READ
+    middle = (start + stop) / 2
+    hertz = oscillator.settled_frequency(time, positive - negative, 0.0, (start, middle), (middle, stop), SETTLED_HZ)
+    if abs(hertz / 1e6 - DUTY_TARGET_MHZ) > DUTY_HOLD_MHZ:
+        raise ngspice.SimulationError(f"the tank settled at {hertz / 1e6:.1f} MHz, more than {DUTY_HOLD_MHZ:g} MHz "
+                                      f"from the lock point")
+    late = time >= start
+    swing = min(np.ptp(positive[late]), np.ptp(negative[late])) / 2
+    try:
+        pin, _, windows, _ = duty.settled_pin(time, wave["v(clk_out)"], vdd / 2, start, stop, 2, DUTY_TOLERANCE,
+                                              DUTY_TOLERANCE * vdd)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"clk_out: {error}") from error
+    print(f"tank {hertz / 1e6:.1f} MHz, swing {swing * 1e3:.0f} mV, pin {100 * pin:.3f} % "
+          f"(windows {' and '.join(f'{100 * value:.3f}' for value in windows)})", flush=True)
+
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"tank_mhz = {hertz / 1e6:.1f}")
+    print(f"swing_mv = {swing * 1e3:.0f}")
+    print(f"duty_pct = {100 * pin:.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+
+
 def tank_wave(path):
     wave = ngspice.read_table(path)
     return wave["time"], wave["v(coil_p)"] - wave["v(coil_n)"]
@@ -685,14 +810,19 @@ def run_bench(mode):
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # HOGARD_COIL_Q runs another coil Q than the corner's
-    q = float(os.environ.get("HOGARD_COIL_Q") or corners.coil_q(corner))
-    print(f"corner {corner}: vdd {vdd:.3f} V, coil Q {q:g}", flush=True)
+    # HOGARD_COIL_Q runs another coil Q than the corner's; the duty row runs a corner at another temperature
+    if mode == "duty":
+        q = corners.coil_q_at(os.environ["SIGNOFF_TEMP"])
+    else:
+        q = float(os.environ.get("HOGARD_COIL_Q") or corners.coil_q(corner))
+    print(f"corner {corner}: vdd {vdd:.3f} V, {os.environ.get('SIGNOFF_TEMP', '?')} C, coil Q {q:g}", flush=True)
     if mode == "settling":
         settling(folder, includes, vdd, q)
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     elif mode == "ilfd":
         ilfd_rows(folder, includes, vdd, q)
+    elif mode == "duty":
+        duty_rows(folder, includes, vdd, q)
     else:
         tuning_rows(folder, includes, vdd, q)
 
@@ -759,8 +889,8 @@ def tuning_rows(folder, includes, vdd, q):
 
 
 def main():
-    if sys.argv[1:] not in ([], ["settling"], ["ilfd"]):
-        sys.exit("usage: vco.py [settling | ilfd]")
+    if sys.argv[1:] not in ([], ["settling"], ["ilfd"], ["duty"]):
+        sys.exit("usage: vco.py [settling | ilfd | duty]")
     try:
         run_bench(sys.argv[1] if sys.argv[1:] else "rows")
     except (ngspice.SimulationError, ValueError) as error:

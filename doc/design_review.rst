@@ -212,6 +212,12 @@ Findings of the review of the first loop
      - The whole form prints agreement_pct against the model, and ``make lock`` writes the
        lock plot.
      - ``make lock`` at tt, whose figures the datasheet gives.
+   * - R12
+     - At ss, 1.71 V and -40 °C the tank swings 246 to 321 mV, and the buffer's duty under
+       mismatch fell below 45 %.
+     - major
+     - Low-Vt first two stages, no inner cross-coupled pairs.
+     - Row duty_tank, driven by the tank there.
 
 Budgets changed after the build
 -------------------------------

@@ -19,3 +19,13 @@ def coil_q(corner):
         return COIL_Q[corner]
     except (KeyError, TypeError):
         raise ValueError(f"no coil Q for corner {corner!r}: expected one of {', '.join(COIL_Q)}") from None
+
+
+
+def coil_q_at(temp):
+    """Q at 3.2 GHz at one of the specification's temperatures, for a row that runs a corner at
+    another temperature than its own."""
+    for known, q in ((-40.0, 12.0), (27.0, 12.0), (125.0, 10.0)):
+        if float(temp) == known:
+            return q
+    raise ValueError(f"no coil Q at {temp} C: expected -40, 27 or 125 C")

@@ -1,6 +1,27 @@
-"""Pump-code calibration rule"""
+"""Band and pump-code calibration rules"""
 
 import math
+
+def kept_band(at_middle, target, bands):
+    """Band that the calibration keeps for target, as the logic searches it.
+
+    at_middle gives a band's frequency at V_mid and is called for as few bands as the search
+    needs. The search finds the last band at or below target, then keeps it or the next band,
+    whichever lies nearer. The bands must be consecutive and rise in frequency.
+    """
+    bands = list(bands)
+    if not bands or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise ValueError("the bands must be a run of consecutive numbers")
+    first, last = bands[0], bands[-1]
+    while first < last:
+        half = (first + last + 1) // 2
+        if at_middle(half) <= target:
+            first = half
+        else:
+            last = half - 1
+    kept = [first] + ([first + 1] if first + 1 in bands else [])
+    return min(kept, key=lambda band: abs(at_middle(band) - target))
+
 
 # gain count window: 320 clk_half cycles, which is 640 reference cycles or 4.0 us at 160 MHz
 WINDOW_HALF_CYCLES = 320

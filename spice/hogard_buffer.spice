@@ -11,46 +11,38 @@ Cplate_p tank_p vss 2f $ wire, MIM bottom plate and route to the tank
 Cplate_n tank_n vss 2f $ wire, MIM bottom plate and route to the tank
 
 * first stage, biased at its own trip point
-Xn_first_p first_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gain at 3.2 GHz within the input load
-Xp_first_p first_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 2.5x nMOS for a mid-rail trip point
-Xn_first_n first_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches p path
+* The nMOS of the first two stages are low-Vt. With standard-Vt nMOS the two stages lack gain at
+* slow transistors, 1.71 V and -40 C, where the tank swings least, and mismatch then sets the duty.
+Xn_first_p first_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gain at 3.2 GHz within the input load
+Xp_first_p first_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 2.5x nMOS
+Xn_first_n first_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches p path
 Xp_first_n first_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ matches p path
 
 * second stage
-Xn_second_p second_p first_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 3 into the third stage and pair
-Xp_second_p second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.75 nf=2 ad=0.5437 as=1.087 pd=4.33 ps=8.66 $ 2.5x nMOS
-Xn_second_n second_n first_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches p path
-Xp_second_n second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.75 nf=2 ad=0.5437 as=1.087 pd=4.33 ps=8.66 $ matches p path
-
-* second-stage cross-coupled pair
-* Each pair makes a p-path node switch with its n-path twin. A duty error common to both paths
-* then cancels, because every crossing of the pair is one pull-up against one pull-down.
-Xn_latch2_p second_p second_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the stage, strong enough to pull edges together, too weak to hold state
-Xp_latch2_p second_p second_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.9 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ half the stage
-Xn_latch2_n second_n second_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches p side
-Xp_latch2_n second_n second_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.9 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ matches p side
+Xn_second_p second_p first_p vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 2 into the third stage, light on the first stage's output
+Xp_second_p second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 2.5x nMOS
+Xn_second_n second_n first_n vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches p path
+Xp_second_n second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ matches p path
 
 * third stage
-Xn_third_p third_p second_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ fanout about 3 into the driver and output pair
-Xp_third_p third_p second_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=7.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16 $ 2.5x nMOS
-Xn_third_n third_n second_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matches p path
-Xp_third_n third_n second_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=7.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16 $ matches p path
-
-* third-stage cross-coupled pair
-Xn_latch3_p third_p third_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the stage
-Xp_latch3_p third_p third_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.8 nf=2 ad=0.551 as=1.102 pd=4.38 ps=8.76 $ half the stage
-Xn_latch3_n third_n third_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches p side
-Xp_latch3_n third_n third_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.8 nf=2 ad=0.551 as=1.102 pd=4.38 ps=8.76 $ matches p side
+* No cross-coupled pair sits on the inner stages. Their edges are slow at the cold slow corner,
+* and a pair there amplifies the mismatch between the paths instead of averaging it.
+Xn_third_p third_p second_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fanout 2 into the driver
+Xp_third_p third_p second_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 2.5x nMOS
+Xn_third_n third_n second_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches p path
+Xp_third_n third_n second_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ matches p path
 
 * pin driver and its twin
 * The n path is driven to full size into a copy of the pin load, so the output pair below sees
 * two equal nodes and no single-ended stage follows the last pair.
 Xn_driver_p clk_out third_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16 $ about 40 ps edges into 35 fF, outside the 5 to 7 um bin that fails at ff -40 C
-Xp_driver_p clk_out third_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ 2.4x nMOS
+Xp_driver_p clk_out third_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 2.7x nMOS for a faster rise
 Xn_driver_n clk_twin third_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16 $ matches p path
-Xp_driver_n clk_twin third_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ matches p path
+Xp_driver_n clk_twin third_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches p path
 
 * output cross-coupled pair
+* The pair makes clk_out switch with its twin. A duty error common to both paths then cancels,
+* because every crossing of the pair is one pull-up against one pull-down.
 Xn_latch_out_p clk_out clk_twin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 0.4x the driver
 Xp_latch_out_p clk_out clk_twin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=7.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16 $ 0.4x the driver
 Xn_latch_out_n clk_twin clk_out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matches p side

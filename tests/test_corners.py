@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hogard.corners import coil_q
+from hogard.corners import coil_q, coil_q_at
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -45,3 +45,24 @@ def test_unknown_corner_fails(corner):
     print(f"corner {corner!r}")
     with pytest.raises(ValueError, match="no coil Q"):
         coil_q(corner)
+
+
+@pytest.mark.parametrize("temp, q", [(-40, 12.0), ("-40.0", 12.0), (27, 12.0), (125, 10.0)])
+def test_each_temperature_has_its_q(temp, q):
+    print(f"coil Q at {temp} C")
+    assert coil_q_at(temp) == q
+
+
+@pytest.mark.parametrize("temp", [85, "", "cold", None])
+def test_other_temperature_fails(temp):
+    print(f"no coil Q at {temp!r}")
+    with pytest.raises((ValueError, TypeError)):
+        coil_q_at(temp)
+
+
+def test_temperature_agrees_with_every_corner():
+    print("the Q of each corner's own temperature is the corner's Q")
+    for path in (ROOT / "signoff" / "hogard.limits.toml", ROOT / "benches" / "crossings.toml"):
+        with open(path, "rb") as source:
+            for corner in tomllib.load(source)["corner"]:
+                assert coil_q_at(corner["temp"]) == coil_q(corner["name"]), corner["name"]

@@ -1,4 +1,4 @@
-"""Known-answer tests of the pump-code calibration rule"""
+"""Known-answer tests of the band and pump-code calibration rules"""
 
 import numpy as np
 import pytest
@@ -62,3 +62,41 @@ def test_model_counts_give_the_ideal_difference_with_a_strong_force_buffer_and_l
     # a buffer that sinks 8 uA takes 6 us to pull C2 down to V_lo', so V_lo' counts high
     low, high = calibration.gain_counts(make_params(force_sink=8e-6), 2, 8, 160e6)
     assert high - low < ideal - 10
+
+
+BAND_MIDDLES = [2976.5, 3028.6, 3078.7, 3136.3, 3203.1, 3270.3, 3331.0, 3404.3]
+
+
+def middle_of(middles, called=None):
+    def at_middle(band):
+        if called is not None:
+            called.append(band)
+        return middles[band]
+    return at_middle
+
+
+@pytest.mark.parametrize("target, band", [(3120.0, 3), (3100.0, 2), (3108.0, 3), (3200.0, 4), (3280.0, 5),
+                                          (2900.0, 0), (3500.0, 7)])
+def test_kept_band_is_the_nearest(target, band):
+    print(f"band kept for {target} MHz")
+    assert calibration.kept_band(middle_of(BAND_MIDDLES), target, range(8)) == band
+
+
+def test_kept_band_reads_few_bands():
+    print("the search reads at most five of eight bands")
+    called = []
+    calibration.kept_band(middle_of(BAND_MIDDLES, called), 3120.0, range(8))
+    assert len(set(called)) <= 5
+
+
+def test_kept_band_follows_the_frequencies_not_the_numbers():
+    print("bands shifted up by 60 MHz keep a lower band")
+    shifted = [mhz + 60.0 for mhz in BAND_MIDDLES]
+    assert calibration.kept_band(middle_of(shifted), 3120.0, range(8)) == 2
+
+
+@pytest.mark.parametrize("bands", [[], [0, 2, 3], [3, 2, 1]])
+def test_kept_band_needs_consecutive_bands(bands):
+    print(f"bands {bands} fail")
+    with pytest.raises(ValueError):
+        calibration.kept_band(middle_of(BAND_MIDDLES), 3120.0, bands)
