@@ -276,10 +276,10 @@ and no limit of the specification, and changes no block's architecture.
 Measured CPU time
 -----------------
 
-Each bench prints its own cpu_s. The figures below are from the CI run of commit c4fc1a3 on this
+Each bench prints its own cpu_s. The figures below are from the CI run of commit 8b4859d on this
 machine, which ran four benches at a time on eight cores. The plan's budgets of 900, 600 and 200
 CPU-s a corner for the loop, model and pump benches hold at every corner. The whole run took
-132.2 CPU-minutes against the 200 allowed.
+150.4 CPU-minutes against the 200 allowed.
 
 .. list-table::
    :header-rows: 1
@@ -291,75 +291,80 @@ CPU-s a corner for the loop, model and pump benches hold at every corner. The wh
      - ff (s)
      - Note
    * - loop
-     - 599
-     - 603
-     - 733
+     - 642
+     - 676
+     - 773
      - Two-run form: block runs at the lock points, settling run, and the open and closed
-       transistor runs. The whole transistor loop at tt is ``make lock``, outside CI (2870 CPU-s).
+       transistor runs. The whole transistor loop at tt is ``make lock``, outside CI (2503 CPU-s).
    * - model
-     - 321
-     - 510
-     - 332
+     - 308
+     - 501
+     - 334
      - Block runs, the logic's 24 cold starts, and at ss the jitter estimate. The filter fault
        runs it again at each corner.
+   * - tank_duty
+     - 
+     - 797
+     - 
+     - At ss with -40 °C only. Sum of 12 mismatch samples, each with its own lock search.
    * - vco
-     - 349
-     - 286
-     - 298
+     - 337
+     - 268
+     - 294
      - Eight tuning curves, the ILFD map, chirped lock edges at the kept codes and the
        divide-by-32 chirp.
    * - flow
-     - 424
-     -
-     -
+     - 477
+     - 
+     - 
      - Runs once, with no transistor corner, on two cores.
    * - ilfd (signoff/ilfd.toml)
-     - 229
-     - 171
-     - 182
+     - 238
+     - 176
+     - 190
      - Band ends, the ILFD's calibration, lock edges and the tank sweep.
    * - dcm
-     - 148
-     - 145
-     - 227
+     - 153
+     - 131
+     - 184
      - Sum of 8 mismatch samples.
    * - pump
-     - 93
-     - 87
+     - 103
+     - 92
      - 150
      -
    * - ilfd
-     - 126
-     - 99
-     - 140
+     - 129
+     - 97
+     - 135
      - Two chirp rates at each lock edge.
    * - logic
-     - 67
-     -
-     -
+     - 58
+     - 
+     - 
      - Runs once, with no transistor corner.
    * - clamp
-     - 28
-     - 28
-     - 51
+     - 38
+     - 32
+     - 50
      -
    * - pfd
-     - 34
-     - 30
-     - 31
+     - 33
+     - 37
+     - 32
      -
    * - dividers
-     - 30
-     - 30
-     - 36
+     - 33
+     - 29
+     - 31
      -
    * - buffer
-     - 15
      - 14
-     - 16
+     - 14
+     - 14
      - Sum of 12 mismatch samples.
    * - bias
-     - 4
+     - 3
      - 4
      - 4
      -

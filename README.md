@@ -26,7 +26,7 @@ from the schematic (transistor netlists with junction areas and estimated wire l
 extracted layout, from the loop model built from block runs at the same corner, from the RTL or
 from the routed logic, as the source column says. The ILFD is drawn, and every bench that simulates
 it runs its extracted netlist with the other blocks as schematics. All figures come from one run,
-the CI run of commit c4fc1a3 on this machine (`.ci/run` on a clean clone with an empty HOME, which
+the CI run of commit 8b4859d on this machine (`.ci/run` on a clean clone with an empty HOME, which
 runs `signoff run` on `signoff/hogard.toml` and `signoff/ilfd.toml` with four benches at a time),
 unless the row names another. Its verdicts were SIGNOFF OPEN for the synthesizer, with only the
 listed rows failing, and SIGNOFF PASS for the drawn ILFD. `doc/rows.md` gives every row with its
@@ -34,24 +34,24 @@ limit and its least and greatest figure at each corner, generated from that run'
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| cover_low | at most 3120 MHz | 2964.7 MHz | 2839.8 MHz | 3078.8 MHz | schematic VCO with the extracted ILFD, vco bench |
-| cover_high | at least 3280 MHz | 3459.0 MHz | 3318.2 MHz | 3585.7 MHz | schematic VCO with the extracted ILFD, vco bench |
-| band_span | 80 to 150 MHz | 115.4 to 116.6 MHz | 95.5 to 98.3 MHz | 132.2 to 133.8 MHz | schematic VCO with the extracted ILFD, vco bench |
+| cover_low | at most 3120 MHz | 2964.6 MHz | 2839.7 MHz | 3078.8 MHz | schematic VCO with the extracted ILFD, vco bench |
+| cover_high | at least 3280 MHz | 3458.8 MHz | 3318.1 MHz | 3585.5 MHz | schematic VCO with the extracted ILFD, vco bench |
+| band_span | 80 to 150 MHz | 115.4 to 116.5 MHz | 95.5 to 98.3 MHz | 132.1 to 133.8 MHz | schematic VCO with the extracted ILFD, vco bench |
 | band_overlap | at least 0.333 | 0.464 or more | 0.351 or more | 0.536 or more | schematic VCO with the extracted ILFD, vco bench |
-| ilfd_margin_low | at least 20 MHz | 176.2 MHz or more | 136.1 MHz or more | 156.2 MHz or more | extracted layout, vco bench |
-| ilfd_margin_high | at least 20 MHz | 155.7 MHz or more | 133.1 MHz or more | 153.1 MHz or more | extracted layout, vco bench |
-| ilfd_margin (drawn ILFD's own) | at least 20 MHz | 155.7 MHz | 133.1 MHz | 153.1 MHz | extracted layout, ilfd bench of `signoff/ilfd.toml` |
+| ilfd_margin_low | at least 20 MHz | 176.0 MHz or more | 136.0 MHz or more | 156.2 MHz or more | extracted layout, vco bench |
+| ilfd_margin_high | at least 20 MHz | 155.9 MHz or more | 133.3 MHz or more | 153.1 MHz or more | extracted layout, vco bench |
+| ilfd_margin (drawn ILFD's own) | at least 20 MHz | 155.9 MHz | 133.3 MHz | 153.1 MHz | extracted layout, ilfd bench of `signoff/ilfd.toml` |
 | div32_margin | at least 10 % | 74.4 % | 38.5 % | 131.5 % | schematic, vco bench |
 | lock_time | at most 50 us | 31.26 us | 31.67 us | 32.49 us | model from the extracted ILFD and the schematics, with the RTL, 24 cold starts a corner |
-| bandwidth | 2.5 to 6 MHz | 3.14 to 3.70 MHz | 3.09 to 3.62 MHz | 3.01 to 3.64 MHz | model from the extracted ILFD and the schematics |
-| phase_margin | at least 50 deg | 66.0 deg or more | 65.1 deg or more | 68.0 deg or more | model from the extracted ILFD and the schematics |
+| bandwidth | 2.5 to 6 MHz | 3.13 to 3.70 MHz | 3.08 to 3.51 MHz | 3.01 to 3.62 MHz | model from the extracted ILFD and the schematics |
+| phase_margin | at least 50 deg | 66.0 deg or more | 65.6 deg or more | 68.0 deg or more | model from the extracted ILFD and the schematics |
 | jitter | at most 1.5 ps (stretch 1.2 ps) | | 1.314 ps | | model from the extracted ILFD and the schematics, an estimate; misses the stretch |
 | ref_spur | at most -40 dBc (stretch -45 dBc) | -66.9 dBc | -66.2 dBc | -67.9 dBc | schematic, pump bench; meets the stretch |
-| duty | 45 to 55 %, 3 sigma of 12 samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | schematic, buffer bench |
-| dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | schematic, dcm bench |
-| power | at most 40 mW at tt | 14.33 mW | | | extracted ILFD and schematics, loop bench transistor run |
-| lock_typical, lock_corners | at most 10 ps | 1.70 ps | 2.25 ps | 4.81 ps | extracted ILFD and schematics, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
-| model_agreement | at most 20 % | 3.79 % | 3.96 % | 5.74 % | model against the settling run, extracted ILFD and schematics |
+| duty | 45 to 55 %, 3 sigma of 12 samples | 50.1 to 51.0 % | 49.9 to 51.3 % | 50.0 to 50.7 % | schematic, buffer bench, 0.25 V peak drive |
+| dcm_error | -1 to 1 %, 3 sigma of 8 samples | -0.42 to 0.60 % | -0.65 to 0.34 % | -0.10 to 0.52 % | schematic, dcm bench |
+| power | at most 40 mW at tt | 14.07 mW | | | extracted ILFD and schematics, loop bench transistor run |
+| lock_typical, lock_corners | at most 10 ps | 1.63 ps | 0.28 ps | 4.55 ps | extracted ILFD and schematics, loop bench settling run, with 200 VCO cycles in 10 reference cycles in each transistor run |
+| model_agreement | at most 20 % | 3.82 % | 3.69 % | 5.34 % | model against the settling run, extracted ILFD and schematics |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 failures in 12 cases | | | RTL, logic bench |
 | flow_violations | 0 | 0 | | | routed logic, flow bench |
 | setup_slack_slow, setup_slack_fast | at least 0 ns with a 5 % derate | | 0.0108 ns (slow library) | 0.846 ns (fast library) | routed logic, flow bench |
@@ -72,9 +72,10 @@ The project adds its own rows for the design review's fixes and the blocks' budg
 | clamp_low | -200 to 100 mV | 64.1 mV | 24.2 mV | 61.8 mV | schematic, clamp bench |
 | force_settle | at most 390 ns | 100.0 ns | 87.7 ns | 64.1 ns | schematic, clamp bench |
 | release_unlocked | 0 | 0 | 0 | 0 | model from the extracted ILFD and the schematics, 24 releases a corner |
-| vco_slope | at most 8 % | 7.6 % | 5.9 % | 7.1 % | schematic VCO with the extracted ILFD, vco bench |
+| vco_slope | at most 8 % | 7.6 % | 5.9 % | 7.0 % | schematic VCO with the extracted ILFD, vco bench |
 | ilfd_lock_range | at least 11 % at zero sweep rate | 14.21 % | 11.41 % | 15.09 % | extracted layout, ilfd bench |
 | ilfd_code_step | at most 5 % | 3.56 % | 3.37 % | 3.83 % | extracted layout, ilfd bench |
+| duty_tank | 45 to 55 %, 3 sigma of 12 samples, at ss with -40 °C | | 48.7 to 51.5 % (at -40 °C) | | schematic buffer driven by the VCO's tank at 3120 MHz, with the extracted ILFD, tank_duty bench |
 | ilfd_tracking_pole | at least 23 MHz | 45.6 MHz | 36.4 MHz | 46.1 MHz | extracted layout, ilfd bench |
 | ilfd_free_running | 608 to 672 MHz at tt | 642.7 MHz | | | extracted layout, ilfd bench |
 | ilfd_power | at most 2 mW at tt | 1.67 mW | | | extracted layout, ilfd bench |
@@ -87,28 +88,24 @@ charge gain at V_lo is out of reach with this pump after three recorded attempts
 carries those notes as its out-of-reach records. The other two entries are crossing corners,
 outside CI, where a block stops (the ILFD's reference, and the duty monitor's bench at ss_cold).
 
-The whole transistor loop at tt (`make lock` on commit c4fc1a3, on the extracted ILFD and the
+The whole transistor loop at tt (`make lock` on commit 8b4859d, on the extracted ILFD and the
 other blocks' schematics) starts from its presets at 160 MHz, band 4, ILFD code 8 and icp_code 6,
 takes a 1 ns reference phase step and runs for 2 us. Over its last 32 reference cycles it holds a
-lock error of 0.81 ps at a static phase of -13.87 ps with exactly 640 VCO cycles, and draws
-14.09 mW. The model's response to the same reference edges stays within 12.34 % of the step of the
-transistor loop's, the largest difference at 47 ns, where the transistor loop has corrected less.
-The run took 2870 CPU-s. The loop bench's two-run form at tt in the CI run gives a lock error of
-1.70 ps and a static phase of 8.06 ps at 14.33 mW.
+lock error of 0.82 ps at a static phase of -13.97 ps with exactly 640 VCO cycles, and draws
+13.84 mW. The model's response to the same reference edges stays within 11.01 % of the step of the
+transistor loop's, the largest difference at 40.7 ns, where the transistor loop has corrected less.
+The run took 2503 CPU-s. The loop bench's two-run form at tt in the CI run gives a lock error of
+1.63 ps and a static phase of 8.28 ps at 14.07 mW.
 
-The CI run took 47 minutes 20 seconds of wall time with four benches at a time on eight cores,
-and 132.2 CPU-minutes in all (user and system time of `.ci/run`, the four planted faults and the
-drawn ILFD's configuration included), against the 200 CPU-minutes allowed and the aim of 30
-minutes. The benches' own cpu_s in that run add up to 130.0 CPU-minutes: 101.5 for the
-synthesizer's rows, 18.8 for its faults and 9.7 for the drawn ILFD's bench. The loop bench took
-599, 603 and 733 CPU-s at tt, ss and ff, the model bench 321, 510 and 332 s, the vco bench 349, 287
-and 298 s, the flow bench 424 s and the logic bench 67 s. A second CI run, on commit 0718c7b, whose
-changes since c4fc1a3 are the rows table's generator, the charge gain's out-of-reach records and
-the documents, printed every figure again unchanged, in 47 minutes 54 seconds and 131.8 CPU-minutes, with the same
-verdicts. The last CI run, on commit 50784b1 (the VCO decks and the layout pictures
-built from shared code, with the decks and pictures unchanged byte for byte), ran as CI does, with
-the shared documents beside a clean clone. It printed every figure unchanged in 44 minutes 8
-seconds and 121.9 CPU-minutes, of which the benches' cpu_s make 119.9, with the same verdicts.
+The CI run of commit 8b4859d ran as CI does, with the shared documents beside a clean clone and an
+empty HOME. It took 54 minutes 2 seconds of wall time with four benches at a time on eight cores,
+and 150.4 CPU-minutes in all (user and system time of `.ci/run`, the planted faults and the drawn
+ILFD's configuration included), against the 200 CPU-minutes allowed and the aim of 30 minutes. A
+`make lock` run shared the machine for its last 2 minutes. The benches' own cpu_s add up to 147.9
+CPU-minutes: 116.8 for the synthesizer's rows, 21.0 for its faults and 10.1 for the drawn ILFD's
+bench. The loop bench took 642, 676 and 773 CPU-s at tt, ss and ff, the model bench 308, 501 and
+334 s, the vco bench 337, 268 and 294 s, the tank_duty bench 797 s for its 12 samples at ss with
+-40 °C, the flow bench 477 s and the logic bench 58 s.
 
 Four faults are planted as patches on a copy of the project, each a slip that a designer could
 make, and CI checks that each is caught: R2's strip length a decimal place off in the loop filter
@@ -141,7 +138,7 @@ pytest, python-control and cocotb) is set up by make in `.venv`.
 | `make vco-settling` | Runs the VCO for 300 ns after start-up and after a control step at tt, ss and ff |
 
 `make test` and `make lock` are the two commands of a fresh machine, and both set up their own
-Python environment. `make lock` takes about 2900 CPU-s. `make crossings` and `make vco-settling` are sweeps outside CI whose results are recorded in
+Python environment. `make lock` takes about 2500 CPU-s. `make crossings` and `make vco-settling` are sweeps outside CI whose results are recorded in
 `doc/crossings.md` and in the VCO's failure notes.
 
 ## Benches

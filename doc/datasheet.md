@@ -108,7 +108,7 @@ The logic runs these steps after por_n rises, and again after a write of CTRL.st
 | Gain | Counts ILFD cycles over 640 reference cycles at V_lo' and at V_hi'. Their difference sets icp_code so that Icp Kvco R2 over the reference holds its target |
 | Acquire | Releases vctrl, closes the loop and waits for equal reference and feedback counts |
 
-A cold start from por_n to lock takes at most 31.26, 31.67 and 32.49 us at tt, ss and ff over 156, 160 and 164 MHz and 8 initial feedback phases at each (the logic's RTL around the loop model with each corner's parameters, measured on the extracted ILFD and the other blocks' schematics, model bench in the CI run of commit c4fc1a3 on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
+A cold start from por_n to lock takes at most 31.26, 31.67 and 32.49 us at tt, ss and ff over 156, 160 and 164 MHz and 8 initial feedback phases at each (the logic's RTL around the loop model with each corner's parameters, measured on the extracted ILFD and the other blocks' schematics, model bench in the CI run of commit 8b4859d on this machine, 24 cold starts a corner with none failing). A failed step ends with cal_error set, vctrl
 forced to V_mid and the pump off, so the loop is never left at a rail. While the loop is closed
 the pump stops pumping up above V_hi' and down below V_lo', so vctrl can't run to a rail where the
 ILFD has slipped.
@@ -157,7 +157,8 @@ are launched by clk_half and settle within half its period at the block pins. lo
 bounded to 5 ns and must be synchronised by your host logic.
 
 The figures come from the flow bench in the CI run of commit c4fc1a3 on this machine (routed
-layout, with the flow's own extracted wires).
+layout, with the flow's own extracted wires). The CI run of commit 8b4859d, on the same RTL, gave
+the same figures, with a flow CPU time of 477 CPU-s.
 
 | Figure | Value |
 |---|---|
@@ -181,35 +182,36 @@ clocks are gated, and their registers and clock buffers are taken off the total.
 
 ## Electrical characteristics
 
-All figures in this table come from the CI run of commit c4fc1a3 on this machine, in which every
+All figures in this table come from the CI run of commit 8b4859d on this machine, in which every
 bench that simulates the ILFD ran its extracted layout with the other blocks as schematics. Limits
 are the specification's unless marked as the project's. [rows.md](rows.md) gives every row of sign-off with
 its least and greatest figure at each corner.
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest frequency reached | band 0 at V_lo | 2964.7 MHz | 2839.8 MHz | 3078.8 MHz | at most 3120 MHz |
-| Highest frequency reached | band 7 at V_hi | 3459.0 MHz | 3318.2 MHz | 3585.7 MHz | at least 3280 MHz |
-| Band span | each of 8 bands, V_lo to V_hi | 115.4 to 116.6 MHz | 95.5 to 98.3 MHz | 132.2 to 133.8 MHz | 80 to 150 MHz |
+| Lowest frequency reached | band 0 at V_lo | 2964.6 MHz | 2839.7 MHz | 3078.8 MHz | at most 3120 MHz |
+| Highest frequency reached | band 7 at V_hi | 3458.8 MHz | 3318.1 MHz | 3585.5 MHz | at least 3280 MHz |
+| Band span | each of 8 bands, V_lo to V_hi | 115.4 to 116.5 MHz | 95.5 to 98.3 MHz | 132.1 to 133.8 MHz | 80 to 150 MHz |
 | Band overlap | adjacent bands, share of the wider span | 0.464 or more | 0.351 or more | 0.536 or more | at least 0.333 |
-| VCO gain | average over V_lo to V_hi, each band | 145.7 to 147.2 MHz/V | 126.9 to 130.7 MHz/V | 158.9 to 160.9 MHz/V | |
-| Local slope against its average | 0.088 vdd steps | 7.6 % | 5.9 % | 7.1 % | at most 8 % (project) |
-| Tank swing | over the bands, at V_lo | 405 to 508 mV | 309 to 424 mV | 421 to 515 mV | |
-| ILFD lock margin below and above each band | calibrated code, weakest swing, extracted ILFD | 155.7 MHz or more | 133.1 MHz or more | 153.1 MHz or more | at least 20 MHz |
+| VCO gain | average over V_lo to V_hi, each band | 145.7 to 147.1 MHz/V | 126.9 to 130.7 MHz/V | 158.9 to 160.8 MHz/V | |
+| Local slope against its average | 0.088 vdd steps | 7.6 % | 5.9 % | 7.0 % | at most 8 % (project) |
+| Tank swing | over the bands, at V_lo | 405 to 509 mV | 309 to 424 mV | 422 to 515 mV | |
+| ILFD lock margin below and above each band | calibrated code, weakest swing, extracted ILFD | 155.9 MHz or more | 133.3 MHz or more | 153.1 MHz or more | at least 20 MHz |
 | Divide-by-32 margin | above the top of band 7 | 74.4 % | 38.5 % | 131.5 % | at least 10 % |
 | Reference spur | PFD and pump in lock | -66.9 dBc | -66.2 dBc | -67.9 dBc | at most -40 dBc (stretch -45 dBc) |
 | Static phase offset | V_lo, V_mid and V_hi | -10.3 to -7.7 ps | -18.2 to -15.6 ps | -6.6 to -6.0 ps | -32 to 32 ps (project) |
 | Pump charge gain against its DC current | V_lo, V_mid and V_hi, icp_code 4 | -16.85 to -8.64 % | -16.51 to -0.16 % | -10.13 to -3.21 % | -3 to 3 % (project), out of reach |
 | vctrl step after a lost reference | from lock at V_hi | 43.5 mV | 73.7 mV | 44.5 mV | at most 100 mV (project) |
 | Forced vctrl settling | V_hi' to V_lo' and V_lo' to V_mid | 100.0 ns | 87.7 ns | 64.1 ns | at most 390 ns (project) |
-| Duty cycle at clk_out | 3 sigma of 12 mismatch samples | 47.9 to 51.3 % | 47.5 to 52.7 % | 48.1 to 50.7 % | 45 to 55 % |
-| Duty monitor error | 3 sigma of 8 samples | -0.36 to 0.61 % | -0.87 to 0.87 % | -0.43 to 0.56 % | -1 to 1 % |
-| Power, closed loop | monitors idle | 14.33 mW | 13.91 mW | 15.26 mW | at most 40 mW at tt |
+| Duty cycle at clk_out | 3 sigma of 12 mismatch samples, 0.25 V peak drive | 50.1 to 51.0 % | 49.9 to 51.3 % | 50.0 to 50.7 % | 45 to 55 % |
+| Duty cycle at clk_out, driven by the tank | 3 sigma of 12 mismatch samples of every device, 3120 MHz, at -40 °C | | 48.7 to 51.5 % | | 45 to 55 % (project) |
+| Duty monitor error | 3 sigma of 8 samples | -0.42 to 0.60 % | -0.65 to 0.34 % | -0.10 to 0.52 % | -1 to 1 % |
+| Power, closed loop | monitors idle | 14.07 mW | 13.55 mW | 15.04 mW | at most 40 mW at tt |
 | Logic power | routed, in lock, estimate | 1.48 mW | | | |
 
 The power comes from the transistor run of the loop bench, in lock, with the monitors idle, and
 leaves out hogard_ctrl, whose figure comes from the flow bench (see Logic implementation). Block
-power at tt from the block benches of the same run is 5.98 mW for the VCO, 3.92 mW for the buffer,
+power at tt from the block benches of the same run is 5.98 mW for the VCO, 3.72 to 3.76 mW for the buffer,
 1.97 mW for the pump, 1.67 mW for the ILFD (extracted layout), 0.34 mW for the divide-by-4,
 reference divider and divide-by-32 together, 0.22 mW for the PFD and 0.13 mW for the bias
 (schematic). The VCO's control node measured 587 to 765 fF at tt, 599 to 790 fF at ss and 578 to
@@ -227,29 +229,29 @@ bands, references and corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, every lock point that calibration reaches | 3.14 to 3.70 MHz | 3.09 to 3.62 MHz | 3.01 to 3.64 MHz | 2.5 to 6 MHz |
-| Phase margin with the sampling delay | 66.0 to 72.6 deg | 65.1 to 71.7 deg | 68.0 to 72.4 deg | at least 50 deg |
+| Bandwidth, every lock point that calibration reaches | 3.13 to 3.70 MHz | 3.08 to 3.51 MHz | 3.01 to 3.62 MHz | 2.5 to 6 MHz |
+| Phase margin with the sampling delay | 66.0 to 72.7 deg | 65.6 to 71.8 deg | 68.0 to 72.4 deg | at least 50 deg |
 | Lock time, cold start with calibration | 31.26 us | 31.67 us | 32.49 us | at most 50 us |
-| Slowest acquisition from V_mid, 24 releases | 2.16 us | 2.52 us | 1.68 us | |
-| Model against the settling run after a 1 ns step | 3.79 % | 3.96 % | 5.74 % | at most 20 % |
-| Lock error, settling run, last 32 cycles | 1.70 ps | 2.25 ps | 4.81 ps | at most 10 ps |
-| Static phase, settling run | 8.06 ps | -30.75 ps | -5.67 ps | |
+| Slowest acquisition from V_mid, 24 releases | 2.18 us | 2.57 us | 1.68 us | |
+| Model against the settling run after a 1 ns step | 3.82 % | 3.69 % | 5.34 % | at most 20 % |
+| Lock error, settling run, last 32 cycles | 1.63 ps | 0.28 ps | 4.55 ps | at most 10 ps |
+| Static phase, settling run | 8.28 ps | -30.58 ps | 5.83 ps | |
 
 The figures come from the model bench (model) and the loop bench (settling run against the model,
-extracted ILFD and schematics) in the CI run of commit c4fc1a3 on this machine. The model reads
+extracted ILFD and schematics) in the CI run of commit 8b4859d on this machine. The model reads
 each band's tuning law at seven control levels, each from its own operating point with the ILFD
 code that the band keeps. The loop bench runs at the lock point where the model predicts the least
-margin (160 MHz, band 4, icp_code 6 at tt, 164 MHz, band 7, icp_code 11 at ss and 156 MHz, band 0,
-icp_code 3 at ff). Its transistor check from lock finds the open-loop VCO at 3199.68, 3279.87 and
-3119.54 MHz against presets of 3200, 3280 and 3120 MHz, corrects a 1 ns lead by 827.1, 760.3 and
-810.6 ps over 10 reference cycles at tt, ss and ff, against 860.3, 791.5 and 812.1 ps that the
-model predicts and 5.6, 1.9 and 8.6 ps of drift in the same window with the loop open, and makes
+margin (160 MHz, band 4, icp_code 6 at tt, 160 MHz, band 6, icp_code 10 at ss and 156 MHz, band 0,
+icp_code 3 at ff). Its transistor check from lock finds the open-loop VCO at 3199.68, 3200.11 and
+3119.53 MHz against presets of 3200, 3200 and 3120 MHz, corrects a 1 ns lead by 845.2, 809.7 and
+811.1 ps over 10 reference cycles at tt, ss and ff, against 860.1, 824.9 and 812.5 ps that the
+model predicts and 5.6, 3.4 and 8.7 ps of drift in the same window with the loop open, and makes
 exactly 200 VCO cycles in each.
 
 ## Jitter
 
 Integrated jitter from 10 kHz to 80 MHz at ss is 1.314 ps, against the limit of 1.5 ps. It misses
-the stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit c4fc1a3 on this
+the stretch of 1.2 ps. It is an estimate (model bench at ss in the CI run of commit 8b4859d on this
 machine, with the ILFD's extracted layout and the other blocks' schematics): the VCO's noise from
 .noise at its bias points through the cycle, weighted by the impulse sensitivity function from
 small charge kicks in one transient of the settled VCO, and the pump, PFD, ILFD, reference path,
@@ -263,32 +265,32 @@ filter and bias as further sources, each shaped by its transfer function through
 | Dividers and PFD | 0.204 ps |
 | Filter | 0.072 ps |
 | ILFD | 0.057 ps |
-| Buffer | 0.026 ps |
+| Buffer | 0.016 ps |
 | Reference path (for information) | 0.071 ps |
 
 The pump's sinks and source make most of it. The plan's 0.6 ps for the pump and bias is out of
 reach with this pump, because the sinks and source have no headroom for degeneration at the ends of
 the control window.
 
-![Phase noise by source at ss, an estimate from the model bench in the CI run of commit c4fc1a3](img/phase_noise_ss.png)
+![Phase noise by source at ss, an estimate from the model bench in the CI run of commit 8b4859d](img/phase_noise_ss.png)
 
 ## Lock transient
 
-The whole synthesizer on transistors at tt (`make lock` on commit c4fc1a3, with the ILFD's
+The whole synthesizer on transistors at tt (`make lock` on commit 8b4859d, with the ILFD's
 extracted layout and the other blocks' schematics) starts in lock at 160 MHz, band 4, ILFD code 8
 and icp_code 6, takes a 1 ns reference phase step, and runs for 2 us. Over its last 32 reference
-cycles the feedback edges stay within 0.81 ps of each other at a static phase of -13.87 ps, with
-exactly 640 VCO cycles, and the synthesizer draws 14.09 mW. The model's response to the same
-reference edges stays within 12.34 % of the step of the transistor loop's, the largest difference
-at 47 ns, where the transistor loop has corrected less. The run took 2870 CPU-s. The two-run form
+cycles the feedback edges stay within 0.82 ps of each other at a static phase of -13.97 ps, with
+exactly 640 VCO cycles, and the synthesizer draws 13.84 mW. The model's response to the same
+reference edges stays within 11.01 % of the step of the transistor loop's, the largest difference
+at 40.7 ns, where the transistor loop has corrected less. The run took 2503 CPU-s. The two-run form
 of the loop bench, which CI runs at every corner, gives the figures in the table under Loop
 dynamics.
 
-![Whole transistor loop after a 1 ns phase step at tt, make lock on commit c4fc1a3](img/lock_transient.png)
+![Whole transistor loop after a 1 ns phase step at tt, make lock on commit 8b4859d](img/lock_transient.png)
 
 ## Tuning curves
 
-![Tuning curves at tt, vco bench in the CI run of commit c4fc1a3, schematic VCO with the extracted ILFD](img/vco_tuning_tt.png)
+![Tuning curves at tt, vco bench in the CI run of commit 8b4859d, schematic VCO with the extracted ILFD](img/vco_tuning_tt.png)
 
 ## Drawn ILFD
 
@@ -308,17 +310,17 @@ at the bottom edge.
 ![Drawn ILFD, written by layout/hogard_ilfd.py](img/ilfd_layout.png)
 
 The cell is 91.1 by 308.4 um, and its area is 28105 um2 (hogard_ilfd.area_um2 in the CI run of
-commit c4fc1a3, extracted layout). It has no DRC error in the kit's KLayout deck or in Magic's full
+commit 8b4859d, extracted layout). It has no DRC error in the kit's KLayout deck or in Magic's full
 rules, and LVS matches its schematic. Antenna rules are not run. In its own sign-off configuration
 (`signoff/ilfd.toml`, verdict SIGNOFF PASS in that run) the bench injects the extracted ILFD from
 the tuned bands of the schematic VCO at the same corner, and the smallest lock margin beyond a band
-end at the calibrated code is 155.7, 133.1 and 153.1 MHz at tt, ss and ff, against at least 20 MHz.
+end at the calibrated code is 155.9, 133.3 and 153.1 MHz at tt, ss and ff, against at least 20 MHz.
 
 Magic puts 8.8 to 10.1 fF of wiring on each ring node and 9.5 fF on the tail, and the drawn ring
 runs at about 0.85 of its schematic's speed. The bias DAC is sized on the extracted netlist, 53
 diode units of 9.06 uA, so that code 8 runs near 640 MHz at tt. The injector is 18 um in two
 fingers, so that a single drain strip loads the tail. The table gives the ILFD's own figures from
-the ilfd bench with a 20 uA reference in the CI run of commit c4fc1a3, and the calibration codes
+the ilfd bench with a 20 uA reference in the CI run of commit 8b4859d, and the calibration codes
 that the vco bench chose in the same run. The input capacitance comes from development runs
 ilfd4_inj18buf_tt, _ss and _ff of the same drawing.
 

@@ -31,7 +31,7 @@ The nMOS of the first two stages are now nfet_01v8_lvt. With the lower threshold
 
 ## Results
 
-Driven by the tank at 3120 MHz at slow transistors, 1.71 V and -40 C, the new buffer gives 49.27 to 50.92 % over 12 samples at tank swings of 253 to 355 mV, and a mean and three sigma of 48.67 to 51.45 % (row duty_tank, signoff sim run lead_tank_after1, schematic).
+Driven by the tank at 3120 MHz at slow transistors, 1.71 V and -40 C, the new buffer gives 49.27 to 50.92 % over 12 samples at tank swings of 253 to 355 mV, and a mean and three sigma of 48.67 to 51.45 % (row duty_tank, signoff sim run lead_tank_after1, schematic). The CI run of commit 8b4859d gave the same figures.
 
 With the buffer bench's sinusoid, the duty at clk_out, mean and three sigma of 12 mismatch samples (signoff sim runs buffer_before_tt, buffer_before_ss, buffer_before_ff and buf_sscold_025 before, buffer_after, buffer_after_sscold, buffer_after_ffhotlow and buffer_after_ffcold after, and development run buffer/runs/original_c20 for the old buffer at 0.20 V, schematic):
 
