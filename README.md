@@ -86,7 +86,9 @@ The project adds its own rows for the design review's fixes and the blocks' budg
 The rows not met are listed with their reasons in `signoff/pending`, which CI prints. The pump's
 charge gain at V_lo is out of reach with this pump after three recorded attempts, and the row
 carries those notes as its out-of-reach records. The other two entries are crossing corners,
-outside CI, where a block stops (the ILFD's reference, and the duty monitor's bench at ss_cold).
+run outside CI. At two of them the synthesizer does not lock, and at the other two its lock is not
+shown, because the ILFD's bias reference leaves the range that its ring needs
+(crossing_ilfd_reference). At ss_cold the duty monitor's bench also stops (crossing_dcm).
 
 The whole transistor loop at tt (`make lock` on commit 8b4859d, on the extracted ILFD and the
 other blocks' schematics) starts from its presets at 160 MHz, band 4, ILFD code 8 and icp_code 6,

@@ -32,6 +32,17 @@ frequency reached, the band overlap and the divide-by-32. The crossing corners, 
 supply, temperature and passives cross, are run outside CI and recorded in the crossing-corner
 document, with what still fails there.
 
+At two crossing corners the synthesizer does not lock (listed as unmet). At slow transistors with
+1.71 V and -40 °C, and at fast transistors with 1.71 V and 125 °C, the ILFD's bias reference leaves
+the range that the ring needs, so no ILFD code reaches the 624 to 656 MHz that the output range
+needs. At the first the extracted ILFD runs at most 493.2 MHz (code 0), and the vco bench's chirp of
+its input from 3404 down to 2737 MHz found no lock edge. At the second it runs at least 749.5 MHz
+(code 15), and the chirp from 3037.6 up to 3335 MHz found no lock edge. The same reference puts the
+fastest code at 541 MHz at fast transistors with 1.89 V, -40 °C and high passives, and the slowest
+at 675.4 MHz at slow transistors with 1.71 V, 125 °C and low passives, and lock over the output
+range has not been shown at either. These figures come from the crossing-corner vco runs on the
+real bias, with the ILFD extracted as drawn before its injector was narrowed to 18 um.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -118,6 +129,16 @@ edge, so vctrl moves by less than the hold step below. ref_lost is set in the fe
 domain, and the loop relocks with its codes kept once the reference returns (logic bench cases for
 outages of 50 ns, 0.3 us and 10 us). A loss of lock forces vctrl to V_mid and acquires again. If
 the reference has moved so far that the band no longer holds it, the logic calibrates again.
+
+A calibration holds lock over a limited change of temperature. At slow transistors and 1.71 V,
+band 4 reaches 3123.3 to 3275.6 MHz from V_lo to V_hi at -40 °C but only 3043.1 to 3141.1 MHz at
+125 °C, and bands 2 to 7 move by 69 to 160 MHz at their ends between the two (schematic VCO with
+the extracted ILFD, the crossing-corner vco run at ss_cold, made before the ILFD's injector was
+narrowed and the buffer changed, and the vco bench at ss in the CI run of commit 8b4859d). A band
+kept for 3.2 GHz when the chip is cold can't hold it once the chip is hot. The loop then loses
+lock, forces vctrl to V_mid and calibrates again, and clk_out is off frequency until it has
+relocked, for about as long as a cold start (not timed). The change of temperature that one
+calibration holds has not been measured.
 
 The bias and the pump settle within 1 % of their current and 10 mV of V_mid 500, 400 and 320 ns
 after en rises at ss, tt and ff (schematic, development runs startup_ss, startup_tt and startup_ff
