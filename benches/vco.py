@@ -810,12 +810,11 @@ def run_bench(mode):
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # HOGARD_COIL_Q runs another coil Q than the corner's; the duty row runs a corner at another temperature
-    if mode == "duty":
-        q = corners.coil_q_at(os.environ["SIGNOFF_TEMP"])
-    else:
-        q = float(os.environ.get("HOGARD_COIL_Q") or corners.coil_q(corner))
-    print(f"corner {corner}: vdd {vdd:.3f} V, {os.environ.get('SIGNOFF_TEMP', '?')} C, coil Q {q:g}", flush=True)
+    # Take the coil Q from the temperature, since the duty row runs a corner at another temperature than
+    # its own; HOGARD_COIL_Q runs another Q
+    temp = os.environ["SIGNOFF_TEMP"]
+    q = float(os.environ.get("HOGARD_COIL_Q") or corners.coil_q_at(temp))
+    print(f"corner {corner}: vdd {vdd:.3f} V, {temp} C, coil Q {q:g}", flush=True)
     if mode == "settling":
         settling(folder, includes, vdd, q)
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

@@ -21,7 +21,6 @@ def coil_q(corner):
         raise ValueError(f"no coil Q for corner {corner!r}: expected one of {', '.join(COIL_Q)}") from None
 
 
-
 def coil_q_at(temp):
     """Q at 3.2 GHz at one of the specification's temperatures, for a row that runs a corner at
     another temperature than its own."""

@@ -2,6 +2,7 @@
 
 import math
 
+
 def kept_band(at_middle, target, bands):
     """Band that the calibration keeps for target, as the logic searches it.
 
